@@ -1,0 +1,307 @@
+# ============================================================================
+# frames.py    frame timing, weights and bench stimulus of the channel
+# ============================================================================
+"""Frame schedule shared by the stimulus writer and the post scripts.
+
+Run as a script to rewrite the generated stimulus files in benches/stim/.
+"""
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# clock and frame
+CLOCK_PERIOD = 10e-9
+CLOCK_DELAY = 5e-9
+REFRESH_CYCLES = 1
+RESET_CYCLES = 6
+RELEASE_CYCLES = 1
+HOLD_CYCLES = 4
+IDLE_CYCLES = 1
+SAMPLES = 16
+STEPS = {20: 1, 160: 8}
+EDGE = 100e-12
+P1E_LEAD = 1.0e-9
+
+# serial load
+SCK_PERIOD = 4e-9
+LOAD_START = 20e-9
+
+# detector pulse
+PULSE_WIDTH = 5e-9
+
+# nominal capacitors (kit typical: 1.5 fF/um2 and 0.04 fF/um of perimeter)
+CAP_AREA = 1.5e-3
+CAP_PERIMETER = 0.04e-15
+
+
+def cmim(width_um, length_um):
+    return CAP_AREA * 1e-12 * width_um * length_um + CAP_PERIMETER * 2 * (width_um + length_um)
+
+
+def read_weights(path=None):
+    """Signed weights of the 16 samples, as read from a weights file."""
+    path = pathlib.Path(path or ROOT / "weights" / "reference.txt")
+    rows = []
+    for line in path.read_text().splitlines():
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        sample, sign, code = (int(field) for field in line.split())
+        if sign not in (0, 1) or not 0 <= code <= 63:
+            raise ValueError(f"bad weight line: {line!r}")
+        rows.append((sample, sign, code))
+    if [row[0] for row in rows] != list(range(1, SAMPLES + 1)):
+        raise ValueError("weights must list samples 1 to 16 in order")
+    return np.array([-code if sign else code for _, sign, code in rows])
+
+
+def weighting_function(weights):
+    """WF plateaus: WF[k] is the weight sum of samples k+1..16 (k = 0..16)."""
+    weights = np.asarray(weights)
+    return np.array([weights[k:].sum() for k in range(SAMPLES + 1)])
+
+
+def frame_cycles(mode):
+    return REFRESH_CYCLES + RESET_CYCLES + RELEASE_CYCLES + 2 * SAMPLES * STEPS[mode] + HOLD_CYCLES
+
+
+class Frame:
+    """One frame: its start edge, mode, charge and injection time."""
+
+    def __init__(self, start, mode, charge=0.0, inject=None, label=""):
+        self.start = start
+        self.mode = mode
+        self.charge = charge
+        self.inject = inject
+        self.label = label
+
+    @property
+    def window(self):
+        return self.start + (REFRESH_CYCLES + RESET_CYCLES + RELEASE_CYCLES) * CLOCK_PERIOD
+
+    def instant(self, sample):
+        """Nominal sampling instant of sample 1..16 (end of its phase 1)."""
+        phase = STEPS[self.mode] * CLOCK_PERIOD
+        return self.window + (2 * (sample - 1) + 1) * phase
+
+    def transfer_end(self, sample):
+        phase = STEPS[self.mode] * CLOCK_PERIOD
+        return self.window + 2 * sample * phase
+
+    @property
+    def hold(self):
+        return self.start + (frame_cycles(self.mode) - HOLD_CYCLES) * CLOCK_PERIOD
+
+    @property
+    def end(self):
+        return self.start + frame_cycles(self.mode) * CLOCK_PERIOD
+
+
+def clock_edge(time):
+    """First rising clock edge at or after a time."""
+    cycles = np.ceil((time - CLOCK_DELAY) / CLOCK_PERIOD - 1e-9)
+    return CLOCK_DELAY + cycles * CLOCK_PERIOD
+
+
+def schedule(first_start, plan):
+    """Back-to-back frames; plan holds (mode, charge, offset, label) with the
+    injection offset from the nominal sampling instant of a sample, given as
+    (sample, seconds), or None for no charge."""
+    frames = []
+    start = clock_edge(first_start)
+    for mode, charge, where, label in plan:
+        frame = Frame(start, mode, charge, None, label)
+        if where is not None:
+            sample, offset = where
+            base = frame.window if sample == 0 else frame.instant(sample)
+            frame.inject = base + offset
+        frames.append(frame)
+        start = frame.end + IDLE_CYCLES * CLOCK_PERIOD
+    return frames
+
+
+def load_end():
+    return LOAD_START + 7 * SAMPLES * SCK_PERIOD + 4 * SCK_PERIOD
+
+
+def first_frame_start():
+    return clock_edge(load_end() + 30e-9)
+
+
+# bench plans ---------------------------------------------------------------
+
+def peak_sample(weights):
+    """Sample after whose sampling instant the WF peaks (0..16)."""
+    return int(np.argmax(np.abs(weighting_function(weights))))
+
+
+def plan_frame(weights):
+    k = peak_sample(weights)
+    return [
+        (20, 0.4e-12, (k, 2e-9), "full scale"),
+        (20, 0.0, None, "pedestal 20"),
+        (20, 0.2e-12, (k, 2e-9), "charge 20"),
+        (160, 0.0, None, "pedestal 160"),
+        (160, 0.2e-12, (k, 2e-9), "charge 160"),
+    ]
+
+
+def plan_inl(weights):
+    k = peak_sample(weights)
+    plan = [(20, 0.0, None, "pedestal")]
+    for step in range(1, 9):
+        plan.append((20, 0.05e-12 * step, (k, 2e-9), f"charge {step}"))
+    return plan
+
+
+WF_SWEEP = (-6e-9, -2e-9, 2e-9, 6e-9, 10e-9, 14e-9)
+
+
+def plan_wf(weights):
+    k = peak_sample(weights)
+    largest = int(np.argmax(np.abs(weights))) + 1
+    plan = [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (k, 2e-9), "peak")]
+    plan.append((20, 0.2e-12, (0, -30e-9), "before window"))
+    for offset in WF_SWEEP:
+        plan.append((20, 0.2e-12, (largest, offset), f"sample {largest} {offset * 1e9:+.0f} ns"))
+    return plan
+
+
+def plan_wfsum(weights):
+    return [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (0, -30e-9), "before window")]
+
+
+def plan_supply(weights):
+    return [(20, 0.0, None, "frame")]
+
+
+def plan_wake(weights):
+    k = peak_sample(weights)
+    return [
+        (20, 0.2e-12, (k, 2e-9), "after wake"),
+        (20, 0.0, None, "pedestal"),
+        (20, 0.2e-12, (k, 2e-9), "settled"),
+        (20, 0.0, None, "settled pedestal"),
+    ]
+
+
+WAKE_EN = 0.7e-6
+WAKE_DELAY = 2e-6
+SUPPLY_EN_OFF = 1.0e-6
+SPEED_SWITCH_FRAME = 2
+
+PLANS = {
+    "frame": plan_frame,
+    "inl": plan_inl,
+    "wf": plan_wf,
+    "wfsum": plan_wfsum,
+    "supply": plan_supply,
+    "wake": plan_wake,
+}
+
+
+def frames_for(bench, weights=None):
+    weights = read_weights() if weights is None else weights
+    first = first_frame_start()
+    if bench == "wake":
+        first = WAKE_EN + WAKE_DELAY
+    return schedule(first, PLANS[bench](weights))
+
+
+# stimulus writer -----------------------------------------------------------
+
+def pwl(points):
+    text = []
+    for index in range(0, len(points), 4):
+        chunk = " ".join(f"{t * 1e9:.4f}n {v}" for t, v in points[index:index + 4])
+        text.append(("+ " if index else "") + chunk)
+    return "\n".join(text)
+
+
+def level_pwl(changes, low="0", high="{vddd}"):
+    """PWL of a logic signal from (time, level) changes, with real edges."""
+    points = [(0.0, low)]
+    state = 0
+    for time, level in changes:
+        if level == state:
+            continue
+        points.append((time, high if state else low))
+        points.append((time + EDGE, high if level else low))
+        state = level
+    return points
+
+
+def serial_load(weights):
+    bits = []
+    for weight in weights:
+        code = abs(int(weight))
+        bits.append(1 if weight < 0 else 0)
+        bits.extend((code >> bit) & 1 for bit in range(5, -1, -1))
+    sck, sdi = [], []
+    for index, bit in enumerate(bits):
+        t0 = LOAD_START + index * SCK_PERIOD
+        sdi.append((t0, bit))
+        sck.append((t0 + SCK_PERIOD / 2, 1))
+        sck.append((t0 + SCK_PERIOD, 0))
+    sdi.append((LOAD_START + len(bits) * SCK_PERIOD, 0))
+    t_load = LOAD_START + (len(bits) + 1) * SCK_PERIOD
+    sload = [(t_load, 1), (t_load + 2 * SCK_PERIOD, 0)]
+    return sck, sdi, sload
+
+
+def charge_source(frames):
+    """Triangular current pulses into the pad, 5 ns wide, of the frames' charges."""
+    points = [(0.0, 0.0)]
+    for frame in frames:
+        if frame.charge and frame.inject is not None:
+            peak = 2 * frame.charge / PULSE_WIDTH
+            t0 = frame.inject - PULSE_WIDTH / 2
+            points += [(t0, 0.0), (t0 + PULSE_WIDTH / 2, peak), (t0 + PULSE_WIDTH, 0.0)]
+    return [(t, f"{v:.6g}") for t, v in points]
+
+
+def stimulus(bench, weights=None):
+    weights = read_weights() if weights is None else weights
+    frames = frames_for(bench, weights)
+    sck, sdi, sload = serial_load(weights)
+    start = [(frames[0].start - 3e-9, 1), (frames[-1].start + 3e-9, 0)]
+    speed_changes = []
+    for index, frame in enumerate(frames):
+        if frame.mode == 160 and not speed_changes:
+            previous = frames[index - 1]
+            speed_changes.append((previous.start + 0.5 * (previous.end - previous.start), 1))
+    enable = [(0.0, 1)]
+    if bench == "wake":
+        enable = [(WAKE_EN, 1)]
+    if bench == "supply":
+        enable = [(0.0, 1), (frames[-1].end + 20e-9, 0)]
+    stop = frames[-1].end + 30e-9
+    if bench == "supply":
+        stop = frames[-1].end + 20e-9 + SUPPLY_EN_OFF
+    lines = [
+        f"* {bench} stimulus, generated by benches/frames.py from weights/reference.txt; do not edit",
+        f".param tstop={stop * 1e9:.3f}n",
+        "vsck  sck_src  0 pwl(" + pwl(level_pwl(sck)) + ")",
+        "vsdi  sdi_src  0 pwl(" + pwl(level_pwl(sdi)) + ")",
+        "vsld  sload_src 0 pwl(" + pwl(level_pwl(sload)) + ")",
+        "vstart start_src 0 pwl(" + pwl(level_pwl(start)) + ")",
+        "vspeed speed_src 0 pwl(" + pwl(level_pwl(speed_changes)) + ")",
+        "ven   en_src   0 pwl(" + pwl(level_pwl(enable, high="{vdd}")) + ")",
+        "iq    0 pad pwl(" + pwl(charge_source(frames)) + ")",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    out = ROOT / "benches" / "stim"
+    out.mkdir(exist_ok=True)
+    for bench in PLANS:
+        (out / f"{bench}.sp").write_text(stimulus(bench))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,29 @@
+* ============================================================================
+* harness.sp    supplies, pins, detector and loads around the channel
+* ============================================================================
+
+* supplies
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vddd}
+
+* digital pins, 100 ohm source, 100 ps edges
+vclk  clk_src  0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+vrst  rstn_src 0 pwl(0 0 10n 0 10.1n {vddd})
+rclk  clk_src   clk   100
+rrst  rstn_src  rstn  100
+rspd  speed_src speed 100
+rsta  start_src start 100
+rsck  sck_src   sck   100
+rsdi  sdi_src   sdi   100
+rsld  sload_src sload 100
+ren   en_src    en    100
+
+* detector: 20 pF pad with 100 pA of leakage
+cdet  pad 0 20p
+ileak 0 pad 100p
+
+* ADC sampling capacitors, 1 pF
+xcadp outp 0 cap_cmim w=25.8u l=25.8u
+xcadn outn 0 cap_cmim w=25.8u l=25.8u
+
+xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channel

@@ -1,0 +1,75 @@
+# ============================================================================
+# test_frames.py    frame timing, weights and generated stimulus
+# ============================================================================
+import numpy as np
+import pytest
+
+import frames
+
+
+def test_reference_weights_rules():
+    weights = frames.read_weights()
+    assert weights.sum() == 0
+    assert (weights > 0).any() and (weights < 0).any()
+    codes = np.abs(weights)
+    for bit in range(6):
+        assert ((codes >> bit) & 1).any(), f"code bit {bit} unused"
+    peak = np.max(np.abs(frames.weighting_function(weights)))
+    # 0.4 pC at the peak within 0.5 V differential: peak * Cu/CF * 0.25 V
+    assert peak * 0.25 / 252 <= 0.5
+
+
+def test_weighting_function_known_answer():
+    weights = [1] * 8 + [-1] * 8
+    wf = frames.weighting_function(weights)
+    assert wf[0] == 0 and wf[8] == -8 and wf[16] == 0
+    assert frames.peak_sample(weights) == 8
+
+
+def test_bad_weight_files(tmp_path):
+    short = tmp_path / "short.txt"
+    short.write_text("1 0 3\n2 1 3\n")
+    with pytest.raises(ValueError):
+        frames.read_weights(short)
+    wide = tmp_path / "wide.txt"
+    wide.write_text("".join(f"{k} 0 {64 if k == 3 else 1}\n" for k in range(1, 17)))
+    with pytest.raises(ValueError):
+        frames.read_weights(wide)
+
+
+def test_frame_timing_20_and_160():
+    frame = frames.Frame(105e-9, 20)
+    assert frame.window == pytest.approx(185e-9)
+    assert frame.instant(1) == pytest.approx(195e-9)
+    assert frame.instant(2) == pytest.approx(215e-9)
+    assert frame.end - frame.start == pytest.approx(44 * 10e-9)
+    slow = frames.Frame(105e-9, 160)
+    assert slow.instant(2) - slow.instant(1) == pytest.approx(160e-9)
+
+
+def test_clock_edge():
+    assert frames.clock_edge(5e-9) == pytest.approx(5e-9)
+    assert frames.clock_edge(5.1e-9) == pytest.approx(15e-9)
+
+
+def test_serial_load_order():
+    weights = [-63] + [0] * 14 + [5]
+    sck, sdi, sload = frames.serial_load(weights)
+    bits = [level for _, level in sdi[:-1]]
+    assert bits[:7] == [1, 1, 1, 1, 1, 1, 1]
+    assert bits[-7:] == [0, 0, 0, 0, 1, 0, 1]
+    assert len(bits) == 112
+
+
+def test_charge_source_area():
+    frame = frames.Frame(100e-9, 20, 0.2e-12, 300e-9)
+    points = frames.charge_source([frame])
+    times = np.array([t for t, _ in points])
+    values = np.array([float(v) for _, v in points])
+    assert np.trapezoid(values, times) == pytest.approx(0.2e-12, rel=1e-6)
+
+
+def test_committed_stimulus_is_current():
+    for bench in frames.PLANS:
+        committed = (frames.ROOT / "benches" / "stim" / f"{bench}.sp").read_text()
+        assert committed == frames.stimulus(bench), f"run make stim for {bench}"

@@ -1,0 +1,117 @@
+# ============================================================================
+# test_measure.py    known answers for the bench measurements
+# ============================================================================
+import numpy as np
+import pytest
+
+import frames
+import measure
+
+
+def test_gain_error_known_answer():
+    assert measure.gain_error_pct(0.11, 0.01, 0.2e-12, 0.5e12) == pytest.approx(0.0)
+    assert measure.gain_error_pct(0.06, 0.01, 0.2e-12, 0.5e12) == pytest.approx(-50.0)
+    assert measure.gain_error_pct(0.21, 0.01, 0.2e-12, 0.5e12) == pytest.approx(100.0)
+
+
+def test_gain_error_sign_of_swapped_output():
+    assert measure.gain_error_pct(-0.09, 0.01, 0.2e-12, 0.5e12) == pytest.approx(-200.0)
+
+
+def test_worst_abs_both_orders():
+    assert measure.worst_abs([-2.5, 1.0]) == 2.5
+    assert measure.worst_abs([1.0, -2.5]) == 2.5
+    assert measure.worst_abs([3.0, -0.5]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst_abs([])
+
+
+def test_inl_straight_line_is_zero():
+    charges = np.linspace(0, 0.4e-12, 9)
+    assert measure.inl_pct(charges, 1e12 * charges + 0.01, 0.4e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_known_bow():
+    charges = np.linspace(0, 0.4e-12, 9)
+    outputs = 1e12 * charges
+    outputs[4] += 0.004
+    # one point 4 mV high on a 0.4 V full scale: fit moves by 4/9 mV there
+    expected = 100 * 0.004 * (1 - 1 / 9 - 0) / 0.4
+    assert measure.inl_pct(charges, outputs, 0.4e-12) == pytest.approx(expected, rel=0.05)
+
+
+def test_inl_needs_points():
+    with pytest.raises(measure.MeasureError):
+        measure.inl_pct([0, 1e-13], [0, 0.1], 0.4e-12)
+
+
+def test_front_end_step_limits():
+    assert measure.front_end_step(-10e-9, 5e-9) == 0.0
+    assert measure.front_end_step(200e-9, 5e-9) == pytest.approx(1.0, abs=1e-9)
+    late = measure.front_end_step(20e-9, 5e-9)
+    assert 0.97 < late < 0.99
+    assert measure.front_end_step(20e-9, 10e-9) < late
+
+
+def test_wf_error_normalised_to_peak():
+    assert measure.wf_error_pct([0.5, 0.25], [1.0, 0.5], 1.0, 2.0) == pytest.approx(0.0)
+    assert measure.wf_error_pct([0.55, 0.25], [1.0, 0.5], 1.0, 2.0) == pytest.approx(5.0)
+    assert measure.wf_error_pct([0.25, 0.55], [0.5, 1.0], 1.0, 2.0) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        measure.wf_error_pct([1.0], [1.0], 0.0, 1.0)
+
+
+def test_wf_target_of_step_weights():
+    weights = [10] + [0] * 15
+    instants = [100e-9] + [200e-9 + 20e-9 * k for k in range(15)]
+    assert measure.wf_target(weights, instants, 50e-9, 1e-12) == pytest.approx(10, rel=1e-6)
+    assert measure.wf_target(weights, instants, 150e-9, 1e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_plateau_error_exact_and_swapped_sign():
+    weights = frames.read_weights()
+    sums = np.cumsum(weights)
+    assert measure.plateau_error_pct(0.001 * sums, weights) == pytest.approx(0, abs=1e-9)
+    bad = 0.001 * sums
+    bad[0] = -bad[0]
+    peak = np.max(np.abs(sums))
+    assert measure.plateau_error_pct(bad, weights) == pytest.approx(100 * 2 * 63 / peak, rel=1e-6)
+
+
+def test_plateau_error_needs_sixteen():
+    with pytest.raises(measure.MeasureError):
+        measure.plateau_error_pct(np.ones(15), frames.read_weights())
+
+
+def test_window_mean_and_bounds():
+    time = np.linspace(0, 1e-6, 1001)
+    value = np.where(time < 0.5e-6, 0.0, 1.0)
+    assert measure.window_mean(time, value, 0.6e-6, 0.9e-6) == pytest.approx(1.0)
+    assert measure.window_mean(time, value, 0.1e-6, 0.4e-6) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, value, 0.9e-6, 1.1e-6)
+
+
+def test_hold_output_needs_valid():
+    frame = frames.Frame(100e-9, 20)
+    time = np.linspace(0, frame.end + 50e-9, 20001)
+    differential = np.full_like(time, 0.123)
+    valid = np.where((time > frame.hold) & (time < frame.end), 1.2, 0.0)
+    assert measure.hold_output(time, differential, valid, frame, 1.2) == pytest.approx(0.123)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_output(time, differential, np.zeros_like(time), frame, 1.2)
+
+
+def test_read_wrdata(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n")
+    table = measure.read_wrdata(good, ("v(a)",))
+    assert table["v(b)"][1] == 4
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(good, ("v(c)",))
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 0 1\n 1e-9 x\n")
+    with pytest.raises(ValueError):
+        measure.read_wrdata(garbled, ("v(a)",))
+    with pytest.raises(FileNotFoundError):
+        measure.read_wrdata(tmp_path / "missing.dat", ("v(a)",))
