@@ -23,7 +23,9 @@ IDLE_CYCLES = 1
 SAMPLES = 16
 STEPS = {20: 1, 160: 8}
 EDGE = 100e-12
-P1E_LEAD = 1.0e-9
+# The bottom plates open this long after the clock edge that ends phase 1
+# (p1e falls 1.52 ns after it in a typ frame run, cm_k one gate later).
+SAMPLING_DELAY = 1.6e-9
 
 # serial load
 SCK_PERIOD = 4e-9
@@ -83,9 +85,9 @@ class Frame:
         return self.start + (REFRESH_CYCLES + RESET_CYCLES + RELEASE_CYCLES) * CLOCK_PERIOD
 
     def instant(self, sample):
-        """Nominal sampling instant of sample 1..16 (end of its phase 1)."""
+        """Sampling instant of sample 1..16, just after the end of its phase 1."""
         phase = STEPS[self.mode] * CLOCK_PERIOD
-        return self.window + (2 * (sample - 1) + 1) * phase
+        return self.window + (2 * (sample - 1) + 1) * phase + SAMPLING_DELAY
 
     def transfer_end(self, sample):
         phase = STEPS[self.mode] * CLOCK_PERIOD
@@ -138,14 +140,18 @@ def peak_sample(weights):
     return int(np.argmax(np.abs(weighting_function(weights))))
 
 
+# charge pulse centre after the sampling instant, so the whole pulse follows it
+PEAK_OFFSET = 3e-9
+
+
 def plan_frame(weights):
     k = peak_sample(weights)
     return [
-        (20, 0.4e-12, (k, 2e-9), "full scale"),
+        (20, 0.4e-12, (k, PEAK_OFFSET), "full scale"),
         (20, 0.0, None, "pedestal 20"),
-        (20, 0.2e-12, (k, 2e-9), "charge 20"),
+        (20, 0.2e-12, (k, PEAK_OFFSET), "charge 20"),
         (160, 0.0, None, "pedestal 160"),
-        (160, 0.2e-12, (k, 2e-9), "charge 160"),
+        (160, 0.2e-12, (k, PEAK_OFFSET), "charge 160"),
     ]
 
 
@@ -153,7 +159,7 @@ def plan_inl(weights):
     k = peak_sample(weights)
     plan = [(20, 0.0, None, "pedestal")]
     for step in range(1, 9):
-        plan.append((20, 0.05e-12 * step, (k, 2e-9), f"charge {step}"))
+        plan.append((20, 0.05e-12 * step, (k, PEAK_OFFSET), f"charge {step}"))
     return plan
 
 
@@ -163,7 +169,7 @@ WF_SWEEP = (-6e-9, -2e-9, 2e-9, 6e-9, 10e-9, 14e-9)
 def plan_wf(weights):
     k = peak_sample(weights)
     largest = int(np.argmax(np.abs(weights))) + 1
-    plan = [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (k, 2e-9), "peak")]
+    plan = [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (k, PEAK_OFFSET), "peak")]
     plan.append((20, 0.2e-12, (0, -30e-9), "before window"))
     for offset in WF_SWEEP:
         plan.append((20, 0.2e-12, (largest, offset), f"sample {largest} {offset * 1e9:+.0f} ns"))
@@ -181,9 +187,9 @@ def plan_supply(weights):
 def plan_wake(weights):
     k = peak_sample(weights)
     return [
-        (20, 0.2e-12, (k, 2e-9), "after wake"),
+        (20, 0.2e-12, (k, PEAK_OFFSET), "after wake"),
         (20, 0.0, None, "pedestal"),
-        (20, 0.2e-12, (k, 2e-9), "settled"),
+        (20, 0.2e-12, (k, PEAK_OFFSET), "settled"),
         (20, 0.0, None, "settled pedestal"),
     ]
 
@@ -221,10 +227,10 @@ def pwl(points):
     return "\n".join(text)
 
 
-def level_pwl(changes, low="0", high="{vddd}"):
+def level_pwl(changes, low="0", high="{vddd}", initial=0):
     """PWL of a logic signal from (time, level) changes, with real edges."""
-    points = [(0.0, low)]
-    state = 0
+    points = [(0.0, high if initial else low)]
+    state = initial
     for time, level in changes:
         if level == state:
             continue
@@ -235,6 +241,8 @@ def level_pwl(changes, low="0", high="{vddd}"):
 
 
 def serial_load(weights):
+    """sck, sdi and sload changes that shift the 16 words in, first sample first,
+    sign then code from its top bit. sdi changes with the falling sck edge."""
     bits = []
     for weight in weights:
         code = abs(int(weight))
@@ -273,11 +281,11 @@ def stimulus(bench, weights=None):
         if frame.mode == 160 and not speed_changes:
             previous = frames[index - 1]
             speed_changes.append((previous.start + 0.5 * (previous.end - previous.start), 1))
-    enable = [(0.0, 1)]
+    enable, enabled = [], 1
     if bench == "wake":
-        enable = [(WAKE_EN, 1)]
+        enable, enabled = [(WAKE_EN, 1)], 0
     if bench == "supply":
-        enable = [(0.0, 1), (frames[-1].end + 20e-9, 0)]
+        enable = [(frames[-1].end + 20e-9, 0)]
     stop = frames[-1].end + 30e-9
     if bench == "supply":
         stop = frames[-1].end + 20e-9 + SUPPLY_EN_OFF
@@ -289,7 +297,7 @@ def stimulus(bench, weights=None):
         "vsld  sload_src 0 pwl(" + pwl(level_pwl(sload)) + ")",
         "vstart start_src 0 pwl(" + pwl(level_pwl(start)) + ")",
         "vspeed speed_src 0 pwl(" + pwl(level_pwl(speed_changes)) + ")",
-        "ven   en_src   0 pwl(" + pwl(level_pwl(enable, high="{vdd}")) + ")",
+        "ven   en_src   0 pwl(" + pwl(level_pwl(enable, high="{vdd}", initial=enabled)) + ")",
         "iq    0 pad pwl(" + pwl(charge_source(frames)) + ")",
     ]
     return "\n".join(lines) + "\n"

@@ -1,6 +1,21 @@
 * ============================================================================
-* harness.sp    supplies, pins, detector and loads around the channel
+* harness.sp    channel, supplies, pins, detector and loads
 * ============================================================================
+
+* cells
+.include cells/bias.spice
+.include cells/csa.spice
+.include cells/sdrv.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
+.include cells/caparray.spice
+.include cells/outbuf.spice
+.include cells/phasegen.spice
+.include cells/core.spice
+.include cells/channel.spice
+
+* sequencer logic
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 
 * supplies
 vdda  vdda 0 {vdd}
@@ -27,3 +42,8 @@ xcadp outp 0 cap_cmim w=25.8u l=25.8u
 xcadn outn 0 cap_cmim w=25.8u l=25.8u
 
 xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channel
+
+* solver
+* reltol 1e-3 halves the timepoints of a frame against 1e-4; the output
+* figures were compared at typ (see the design notes).
+.options method=gear reltol=1e-3

@@ -70,13 +70,14 @@ def inl_pct(charges, outputs, full_scale):
 
 
 def front_end_step(delay, tau):
-    """Share of a 5 ns triangular charge pulse, centred at 0, that a first-order
-    front end of time constant tau has delivered at a time delay after the centre."""
+    """Share of a 5 ns triangular charge pulse, centred at 0, that the front end
+    has delivered at a time delay after the centre. The front end is taken as
+    two equal real poles of time constant tau."""
     grid = np.linspace(-PULSE_WIDTH / 2, PULSE_WIDTH / 2, 401)
     pulse = 1.0 - np.abs(grid) / (PULSE_WIDTH / 2)
     pulse /= np.trapezoid(pulse, grid)
-    age = delay - grid
-    response = np.where(age > 0, 1.0 - np.exp(-np.clip(age, 0, None) / tau), 0.0)
+    age = np.clip(delay - grid, 0.0, None)
+    response = 1.0 - (1.0 + age / tau) * np.exp(-age / tau)
     return float(np.trapezoid(pulse * response, grid))
 
 

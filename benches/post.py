@@ -18,7 +18,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import measure  # noqa: E402
 
-FRONT_END_TAU = 5e-9
+# Nominal front end: two real poles of 4.35 ns, fitted within 3 % of the step
+# to the x response of a typ frame run; one curve for every corner.
+FRONT_END_TAU = 4.35e-9
 
 
 def cap_size(cell, instance):
@@ -36,8 +38,8 @@ def cap_size(cell, instance):
 def nominal_gain(weights):
     """Differential output per coulomb at the WF peak, from nominal capacitor ratios."""
     feedback = cap_size("csa", "xcf")
-    unit = cap_size("caparray", "xcu")
-    integrator = cap_size("caparray", "xcfb")
+    unit = cap_size("caparray", "xup0_0")
+    integrator = cap_size("caparray", "xcf_p")
     peak = frames.weighting_function(weights)[frames.peak_sample(weights)]
     return peak * unit / (integrator * feedback)
 
@@ -81,11 +83,10 @@ def post_wf(table, weights, vddd):
     values = outputs(table, bench_frames, vddd)
     pedestal = values[0]
     peak_frame = bench_frames[1]
-    instants = [peak_frame.instant(sample) - frames.P1E_LEAD for sample in range(1, 17)]
 
     def target(frame):
-        return measure.wf_target(weights, [t - peak_frame.start + frame.start for t in instants],
-                                 frame.inject, FRONT_END_TAU)
+        instants = [frame.instant(sample) for sample in range(1, 17)]
+        return measure.wf_target(weights, instants, frame.inject, FRONT_END_TAU)
 
     measured = [value - pedestal for value in values[2:]]
     targets = [target(frame) for frame in bench_frames[2:]]
@@ -98,7 +99,7 @@ def post_wfsum(table, weights, vddd):
     integrator = table["v(xch.op)"] - table["v(xch.on)"]
 
     def partials(frame):
-        times = [frame.instant(sample + 1) - 2e-9 for sample in range(1, 16)]
+        times = [frame.instant(sample + 1) - 3e-9 for sample in range(1, 16)]
         times.append(frame.hold + 8e-9)
         return np.array([measure.window_mean(table["time"], integrator, t - 1e-9, t)
                          for t in times])

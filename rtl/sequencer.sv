@@ -5,6 +5,7 @@
 
 module sequencer #(
     parameter int RESET_CYCLES   = 6,
+    parameter int CLAMP_DELAY    = 2,
     parameter int HOLD_CYCLES    = 4,
     parameter int REFRESH_PERIOD = 32,
     parameter int SAMPLES        = 16
@@ -60,6 +61,7 @@ module sequencer #(
     logic [3:0] sample;
     logic [2:0] step;
     logic       half;
+    logic       idle_phase;
     logic [4:0] refresh_count;
     logic       copy;
 
@@ -97,8 +99,10 @@ module sequencer #(
             half          <= 1'b0;
             refresh_count <= '0;
             speed_q       <= 1'b0;
+            idle_phase        <= 1'b0;
         end else begin
             refresh_count <= refresh_count + 5'd1;
+            idle_phase        <= ~idle_phase;
             case (state)
                 IDLE:
                     if (start) begin
@@ -155,12 +159,17 @@ module sequencer #(
     assign word = frame[BITS-1 - sample*WORD -: WORD];
 
     assign win     = (state == WINDOW);
-    assign ph      = !(win && half);
+    // Outside the window ph keeps toggling: the CMFB phases are made from it.
+    assign ph      = win ? !half : idle_phase;
     assign code    = win ? word[5:0] : 6'd0;
     assign sgn     = win ? word[6]   : 1'b0;
     assign valid   = (state == HOLD);
     assign rst_csa = !boost_off && (state == IDLE || state == RESET);
-    assign clamp   = !boost_off && (state == IDLE || state == RESET || state == RELEASE);
+    // The clamp closes once x has returned to its rest level, so Cc dumps
+    // only the drift of one frame into the clamp level.
+    assign clamp   = !boost_off && (state == RELEASE
+                                    || (state == IDLE && refresh_count >= CLAMP_DELAY)
+                                    || (state == RESET && count >= CLAMP_DELAY));
     assign rst_int = !boost_off && (state == IDLE || state == RESET || state == RELEASE);
 
 endmodule

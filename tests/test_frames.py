@@ -40,8 +40,8 @@ def test_bad_weight_files(tmp_path):
 def test_frame_timing_20_and_160():
     frame = frames.Frame(105e-9, 20)
     assert frame.window == pytest.approx(185e-9)
-    assert frame.instant(1) == pytest.approx(195e-9)
-    assert frame.instant(2) == pytest.approx(215e-9)
+    assert frame.instant(1) == pytest.approx(195e-9 + frames.SAMPLING_DELAY)
+    assert frame.instant(2) == pytest.approx(215e-9 + frames.SAMPLING_DELAY)
     assert frame.end - frame.start == pytest.approx(44 * 10e-9)
     slow = frames.Frame(105e-9, 160)
     assert slow.instant(2) - slow.instant(1) == pytest.approx(160e-9)

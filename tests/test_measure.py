@@ -49,7 +49,7 @@ def test_front_end_step_limits():
     assert measure.front_end_step(-10e-9, 5e-9) == 0.0
     assert measure.front_end_step(200e-9, 5e-9) == pytest.approx(1.0, abs=1e-9)
     late = measure.front_end_step(20e-9, 5e-9)
-    assert 0.97 < late < 0.99
+    assert 0.90 < late < 0.95
     assert measure.front_end_step(20e-9, 10e-9) < late
 
 

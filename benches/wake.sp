@@ -1,0 +1,19 @@
+wake bench: frame begun 2 us after enable, pad at VDDA
+* ============================================================================
+* wake.sp    gain of the first frame after enable
+* ============================================================================
+.include benches/harness.sp
+.include benches/stim/wake.sp
+
+.tran 1n {tstop}
+.save v(outp) v(outn) v(valid)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wake.dat v(outp) v(outn) v(valid)
+rusage cputime
+.endc
+.end

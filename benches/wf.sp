@@ -1,0 +1,19 @@
+wf bench: weighting function swept over injection time, 20 ns mode
+* ============================================================================
+* wf.sp    weighting function over injection time
+* ============================================================================
+.include benches/harness.sp
+.include benches/stim/wf.sp
+
+.tran 1n {tstop}
+.save v(outp) v(outn) v(valid)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wf.dat v(outp) v(outn) v(valid)
+rusage cputime
+.endc
+.end

@@ -1,0 +1,19 @@
+wfsum bench: WF plateaus from the integrator partial sums
+* ============================================================================
+* wfsum.sp    WF plateaus read as partial sums
+* ============================================================================
+.include benches/harness.sp
+.include benches/stim/wfsum.sp
+
+.tran 1n {tstop}
+.save v(xch.op) v(xch.on)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wfsum.dat v(xch.op) v(xch.on)
+rusage cputime
+.endc
+.end

@@ -1,0 +1,252 @@
+* ============================================================================
+* caparray.spice    sampling arrays, feedback capacitors and their switches
+* ============================================================================
+* Unit capacitor Cu is cap_cmim 3.6 um x 3.6 um: 1.5 fF/um2 x 12.96 um2 plus
+* 0.04 fF/um x 14.4 um = 20.016 fF at the typical corner. Every bit is built
+* from identical units in parallel, so the bit ratios hold exactly, perimeter
+* term included, at every corner. Each CF is one cap_cmim of 57.935 um x
+* 57.935 um = 5043.97 fF at the typical corner. Nominal ratios (typical):
+*   Cu / CF        = 20.016 / 5043.97    = 3.96830e-3   (1 / 251.997)
+*   63 Cu / CF     = 1261.008 / 5043.97  = 0.250003
+* The perimeter term does not scale with the corner, so the ratio moves by
+* -0.24 % at the wcs corner and +0.27 % at the bcs corner.
+*
+* Switch table (levels at slow_cold / typ / fast_hot, Ron*C at slow_cold)
+*   switch        control      passes                 levels (V)           Ron*C at slow_cold
+*   top_p         p1   boost   tp to out              0.20-0.45 all        110 ohm x 1.39 pF = 0.15 ns
+*   top_n         p1   boost   tn to ref              0.41/0.45/0.50       110 ohm x 1.39 pF = 0.15 ns
+*   short         p2   boost   tp to tn               0.30-0.50 all        110 ohm x 0.69 pF = 0.08 ns
+*   cm_k (x2)     cm_k NMOS    bottom plates to vcmi  0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
+*   a_k, b_k      a_k, b_k     bottom plates to ip/in 0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
+*   reset_in      rsti NMOS    ip, in to vcmi         0.27/0.30/0.33       1.1 kohm x 5.5 pF = 6.1 ns
+*   reset_out     rsti boost   op to on               0.54/0.60/0.66       300 ohm x 2.8 pF = 0.84 ns
+* A bootstrapped switch holds its gate at the passed level plus VDDA while on,
+* from a capacitor charged to VDDA while off. Its gate and boost nodes reach
+* about 2 V at fast_hot, beyond the nominal rating of the lv devices.
+
+.subckt caparray out ref vcmi ip in op on p1b p2b
++ cm0 cm1 cm2 cm3 cm4 cm5 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 rsti rstib vdda vss
+
+* top plate switch P
+xs_top_p out   g_top_p tp    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
+xc_top_p t_top_p b_top_p cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
+xh_top_p t_top_p g_top_p vdda  t_top_p sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xl_top_p b_top_p p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
+xk_top_p g_top_p p1b   t_top_p t_top_p sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xi_top_p b_top_p g_top_p out   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
+xp_top_p g_top_p vdda  m_top_p vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
+xd_top_p m_top_p p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+
+* top plate switch N
+xs_top_n ref   g_top_n tn    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
+xc_top_n t_top_n b_top_n cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
+xh_top_n t_top_n g_top_n vdda  t_top_n sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xl_top_n b_top_n p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
+xk_top_n g_top_n p1b   t_top_n t_top_n sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xi_top_n b_top_n g_top_n ref   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
+xp_top_n g_top_n vdda  m_top_n vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
+xd_top_n m_top_n p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+
+* top plate short
+xs_short tp    g_short tn    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
+xc_short t_short b_short cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
+xh_short t_short g_short vdda  t_short sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xl_short b_short p2b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
+xk_short g_short p2b   t_short t_short sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xi_short b_short g_short tp    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
+xp_short g_short vdda  m_short vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
+xd_short m_short p2b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+
+* output short
+xs_reset op    g_reset on    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ switch
+xc_reset t_reset b_reset cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
+xh_reset t_reset g_reset vdda  t_reset sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xl_reset b_reset rstib vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
+xk_reset g_reset rstib t_reset t_reset sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xi_reset b_reset g_reset op    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
+xp_reset g_reset vdda  m_reset vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
+xd_reset m_reset rstib vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+
+* input reset
+xri_p    ip    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ CF reset
+xri_n    in    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ CF reset
+
+* feedback capacitors
+xcf_p    ip    op    cap_cmim w=57.935u l=57.935u                                                        $ 252 Cu
+xcf_n    in    on    cap_cmim w=57.935u l=57.935u                                                        $ 252 Cu
+
+* bit 0
+xup0_0   tp    bp0   cap_cmim w=3.6u l=3.6u
+xun0_0   tn    bn0   cap_cmim w=3.6u l=3.6u
+xcm_p0   bp0   cm0   vcmi  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ 1 x 0.5u per unit
+xcm_n0   bn0   cm0   vcmi  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xa_p0    bp0   a0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xa_n0    bn0   a0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb_p0    bp0   b0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xb_n0    bn0   b0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bit 1
+xup1_0   tp    bp1   cap_cmim w=3.6u l=3.6u
+xup1_1   tp    bp1   cap_cmim w=3.6u l=3.6u
+xun1_0   tn    bn1   cap_cmim w=3.6u l=3.6u
+xun1_1   tn    bn1   cap_cmim w=3.6u l=3.6u
+xcm_p1   bp1   cm1   vcmi  vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ 2 x 0.5u per unit
+xcm_n1   bn1   cm1   vcmi  vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_p1    bp1   a1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa_n1    bn1   a1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb_p1    bp1   b1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xb_n1    bn1   b1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* bit 2
+xup2_0   tp    bp2   cap_cmim w=3.6u l=3.6u
+xup2_1   tp    bp2   cap_cmim w=3.6u l=3.6u
+xup2_2   tp    bp2   cap_cmim w=3.6u l=3.6u
+xup2_3   tp    bp2   cap_cmim w=3.6u l=3.6u
+xun2_0   tn    bn2   cap_cmim w=3.6u l=3.6u
+xun2_1   tn    bn2   cap_cmim w=3.6u l=3.6u
+xun2_2   tn    bn2   cap_cmim w=3.6u l=3.6u
+xun2_3   tn    bn2   cap_cmim w=3.6u l=3.6u
+xcm_p2   bp2   cm2   vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ 4 x 0.5u per unit
+xcm_n2   bn2   cm2   vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_p2    bp2   a2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xa_n2    bn2   a2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb_p2    bp2   b2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xb_n2    bn2   b2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* bit 3
+xup3_0   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_1   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_2   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_3   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_4   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_5   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_6   tp    bp3   cap_cmim w=3.6u l=3.6u
+xup3_7   tp    bp3   cap_cmim w=3.6u l=3.6u
+xun3_0   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_1   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_2   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_3   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_4   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_5   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_6   tn    bn3   cap_cmim w=3.6u l=3.6u
+xun3_7   tn    bn3   cap_cmim w=3.6u l=3.6u
+xcm_p3   bp3   cm3   vcmi  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u          $ 8 x 0.5u per unit
+xcm_n3   bn3   cm3   vcmi  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xa_p3    bp3   a3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xa_n3    bn3   a3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xb_p3    bp3   b3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xb_n3    bn3   b3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+
+* bit 4
+xup4_0   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_1   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_2   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_3   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_4   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_5   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_6   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_7   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_8   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_9   tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_10  tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_11  tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_12  tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_13  tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_14  tp    bp4   cap_cmim w=3.6u l=3.6u
+xup4_15  tp    bp4   cap_cmim w=3.6u l=3.6u
+xun4_0   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_1   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_2   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_3   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_4   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_5   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_6   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_7   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_8   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_9   tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_10  tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_11  tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_12  tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_13  tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_14  tn    bn4   cap_cmim w=3.6u l=3.6u
+xun4_15  tn    bn4   cap_cmim w=3.6u l=3.6u
+xcm_p4   bp4   cm4   vcmi  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u            $ 16 x 0.5u per unit
+xcm_n4   bn4   cm4   vcmi  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xa_p4    bp4   a4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xa_n4    bn4   a4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xb_p4    bp4   b4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xb_n4    bn4   b4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+
+* bit 5
+xup5_0   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_1   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_2   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_3   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_4   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_5   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_6   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_7   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_8   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_9   tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_10  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_11  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_12  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_13  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_14  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_15  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_16  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_17  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_18  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_19  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_20  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_21  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_22  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_23  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_24  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_25  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_26  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_27  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_28  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_29  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_30  tp    bp5   cap_cmim w=3.6u l=3.6u
+xup5_31  tp    bp5   cap_cmim w=3.6u l=3.6u
+xun5_0   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_1   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_2   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_3   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_4   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_5   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_6   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_7   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_8   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_9   tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_10  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_11  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_12  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_13  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_14  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_15  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_16  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_17  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_18  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_19  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_20  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_21  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_22  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_23  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_24  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_25  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_26  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_27  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_28  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_29  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_30  tn    bn5   cap_cmim w=3.6u l=3.6u
+xun5_31  tn    bn5   cap_cmim w=3.6u l=3.6u
+xcm_p5   bp5   cm5   vcmi  vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u         $ 32 x 0.5u per unit
+xcm_n5   bn5   cm5   vcmi  vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+xa_p5    bp5   a5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+xa_n5    bn5   a5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+xb_p5    bp5   b5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+xb_n5    bn5   b5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+
+.ends caparray

@@ -1,0 +1,44 @@
+* ============================================================================
+* cmfb.spice    switched-capacitor common-mode feedback of the OTA
+* ============================================================================
+* The sense capacitors hold vocm - vbp, so the output common mode settles at
+* vocm plus the offset of cmc from vbp that the OTA needs.
+*
+* Switch table (transmission gates, refresh need not settle in one phase)
+*   switch        control      passes            levels slow_cold/typ/fast_hot (V)   Ron*C slow_cold
+*   ref_vocm      cmf1         sense top to vocm    0.54 / 0.60 / 0.66                195 kohm x 22 fF = 4.3 ns
+*   ref_bias      cmf1         sense bottom to vbp  0.56 / 0.74 / 0.93                190 kohm x 22 fF = 4.2 ns
+*   out           cmf2         sense top to op, on  0.29-0.79 / 0.35-0.85 / 0.41-0.91 6.7 to 195 kohm x 22 fF = 4.3 ns worst
+*   ctrl          cmf2         sense bottom to cmc  0.56 / 0.74 / 0.93                190 kohm x 22 fF = 4.2 ns
+
+.subckt cmfb op on vocm vbp cmc cmf1 cmf1b cmf2 cmf2b vdda vss
+
+* hold capacitors
+xch_p    op    cmc   cap_cmim w=5u l=5u                                                                   $ 38 fF
+xch_n    on    cmc   cap_cmim w=5u l=5u                                                                   $ 38 fF
+
+* sense capacitors
+xcs_p    sp    sbp   cap_cmim w=3.6u l=3.6u                                                               $ 20 fF, half the hold
+xcs_n    sn    sbn   cap_cmim w=3.6u l=3.6u                                                               $ 20 fF, half the hold
+
+* refresh, cmf1
+xn_vocm_p sp    cmf1  vocm  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_vocm_p sp    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_vocm_n sn    cmf1  vocm  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_vocm_n sn    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bias_p sbp   cmf1  vbp   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_bias_p sbp   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bias_n sbn   cmf1  vbp   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_bias_n sbn   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* share, cmf2
+xn_out_p sp    cmf2  op    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ transmission gate
+xp_out_p sp    cmf2b op    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_out_n sn    cmf2  on    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ transmission gate
+xp_out_n sn    cmf2b on    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_ctrl_p sbp   cmf2  cmc   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_ctrl_p sbp   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_ctrl_n sbn   cmf2  cmc   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
+xp_ctrl_n sbn   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.ends cmfb

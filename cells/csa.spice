@@ -1,0 +1,109 @@
+* ============================================================================
+* csa.spice    charge-sensitive amplifier with clamped coupling
+* ============================================================================
+*
+* Switch table (levels at typ / slow_cold / fast_hot, bias cell currents)
+*   switch  device         gate            passes                      Ron*C at slow_cold
+*   xrs     nmos 2u/0.13   x + 0.9 VDDA    in = x 0.78 / 0.62 / 0.96 V  680 ohm * 1.76 pF = 1.2 ns
+*   xcl     nmos 10u/0.13  clamp (VDDD)    vclamp 0.45 / 0.40 / 0.49 V  550 ohm * 6.6 pF  = 3.6 ns
+*   xsband  nmos 10u/0.13  spd (VDDD)      band plate 0 V               75 ohm * 6.6 pF   = 0.5 ns
+* xrs also carries the wake-up current from a pad at VDDA + 0.5 V.
+
+.subckt csa in x s rst rstb clamp clampb spd spdb vclamp ib en vdda vss
+
+* ----------------------------------------------------------------------------
+* Enable
+* ----------------------------------------------------------------------------
+xinvp   enb   en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
+xinvn   enb   en    vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
+
+* ----------------------------------------------------------------------------
+* Bias
+* ----------------------------------------------------------------------------
+* reference diode
+xref    ib    ib    nref  vss   sg13_lv_nmos w=10u  l=2u    as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ unit of the sink, 10 um finger
+xrefen  nref  en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 1/26 of the sink switch
+xrefoff ib    enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-down only
+
+* load gate
+xnb1    vbp   ib    nb1   vss   sg13_lv_nmos w=10u  l=2u    as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ 10 uA
+xnb1en  nb1   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
+xpb     vbp   vbp   vdda  vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 1/4 of the load
+xpu1    vbp   en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-up only
+
+* pmos cascode gate
+xnb2    vbpc  ib    nb2   vss   sg13_lv_nmos w=10u  l=2u    as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ 10 uA
+xnb2en  nb2   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
+xpcb    vbpc  vbpc  vdda  vdda  sg13_lv_pmos w=6u   l=2u    as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ weak diode, 0.2 V across the load
+xpu2    vbpc  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-up only
+
+* fold level reference
+xpm     vref  vbp   vdda  vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
+xrref   vref  nb3   vss   rppd  w=0.5u l=33u b=0                                                   $ 17 kohm, fold near 0.2 V
+xnb3en  nb3   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
+
+* ----------------------------------------------------------------------------
+* Folded cascode
+* ----------------------------------------------------------------------------
+* Fingers of the input device stay at 10 um because wider PMOS fingers show a
+* threshold step of more than 0.1 V in the kit models.
+xin     fold  in    vdda  vdda  sg13_lv_pmos w=360u l=0.5u ng=36 as=69.9p ad=69.9p ps=384u pd=384u  $ 200 uA, gm/Id 18, Vsg 0.36-0.46 V
+xsink   fold  ib    nsink vss   sg13_lv_nmos w=260u l=2u ng=26 as=50.9p ad=50.9p ps=280u pd=280u   $ 26 x ref, 260 uA
+xsinken nsink en    vss   vss   sg13_lv_nmos w=52u  l=0.13u ng=4 as=11.8p ad=11.8p ps=66.8u pd=66.8u  $ 15 mV drop
+xnc     x     vbnc  fold  vss   sg13_lv_nmos w=40u  l=1u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u       $ weak inversion, x down to 0.35 V
+xpc     x     vbpc  pa    vdda  sg13_lv_pmos w=64u  l=0.5u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u   $ Vsd,sat 0.15 V at fast_hot rest
+xpl     pa    vbp   vdda  vdda  sg13_lv_pmos w=64u  l=1u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u    $ 40 uA output branch
+
+* ----------------------------------------------------------------------------
+* Gain boost of the nmos cascode
+* ----------------------------------------------------------------------------
+* The lv nmos output resistance stays near 10 kohm at 250 uA whatever the
+* length, so a small amplifier holds fold at vref and drives the cascode gate.
+xat     atail vbp   aen   vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
+xaen    aen   enb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cut in power-down
+xa1     vbnc  fold  atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
+xa2     amir  vref  atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
+xa3     amir  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+xa4     vbnc  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
+xcboost vbnc  vss   cap_cmim w=10u l=10u                                                          $ 150 fF, booster well above the loop crossover
+xaoff   vbnc  enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-down only
+
+* ----------------------------------------------------------------------------
+* Feedback, reset and pad junction
+* ----------------------------------------------------------------------------
+xcf     in    x     cap_cmim w=32.62u l=32.62u                                                     $ 1.60 pF with perimeter
+xd1     in    vdda  dpantenna w=10u l=10u                                                          $ p+ pad junction to VDDA
+xrs     in    gate  x     vss   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ minimum size, little charge injection
+
+* The booster runs from rst AND en rather than from rstb. In power-down it
+* then holds the switch open and keeps its capacitor charged, so the pad rests
+* at VDDA and the full boost is there at the moment en rises.
+xnap1   boff  rst   vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
+xnap2   boff  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
+xnan1   boff  rst   nmid  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ logic
+xnan2   nmid  en    vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ logic
+
+* gate booster, charged to VDDA while boff is high
+xcb     btop  bbot  cap_cmim w=10u l=10u                                                           $ 150 fF, 10 x the gate node
+xbc     btop  gate  vdda  btop  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ precharge
+xbp     gate  boff  btop  btop  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ boost to gate
+xbi     bbot  gate  x     vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bottom plate to x
+xbb     bbot  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bottom plate to vss
+xbg1    gate  vdda  gmid  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ shields xbg2 from the boost
+xbg2    gmid  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate pull-down
+
+* ----------------------------------------------------------------------------
+* Coupling, clamp and band limit
+* ----------------------------------------------------------------------------
+xcc     s     x     cap_cmim w=89.4u  l=89.4u                                                      $ 12 pF, 0.6 % loss into node s and its driver
+xcl     s     clamp vclamp vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.5p  ad=2.5p  ps=15.4u pd=15.4u   $ Ron*Cc 3.6 ns at slow_cold, little load on s
+
+* The band plate floats while spd is low. Closed-loop time constant about
+* 6.5 ns with it floating, 30 ns with it grounded (typ).
+xcband  x     band  cap_cmim w=63u l=63u                                                           $ 6 pF
+xsband  band  spd   vss   vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u  $ Ron*C 0.5 ns
+
+cw_x    x     vss   10f                                                                            $ wire load
+cw_s    s     vss   10f                                                                            $ wire load
+
+.ends csa

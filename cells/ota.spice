@@ -1,0 +1,69 @@
+* ============================================================================
+* ota.spice    recycling folded-cascode integrator OTA
+* ============================================================================
+
+* op falls as ip rises, so each feedback capacitor goes from ip to op and from
+* in to on. cmc sets the top current sources. vbp is their nominal gate
+* voltage, because the tail and top sources are built from the same PMOS finger.
+* The direct input halves (xm1a, xm2a) are wider than the recycled halves, so
+* more of the tail current reaches the output and the output branches stay
+* near 50 uA. The mirrors are short because their pole sets the phase margin
+* at the light codes, and xcop, xcon keep the code 1 crossover below the
+* folding pole.
+
+.subckt ota ip in op on cmc vbp ib en vdda vss
+
+* enable
+xmenp   enb   en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ min length
+xmenn   enb   en    vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ min length
+
+* reference
+xmref   ib    ib    vss   vss   sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ 10 uA diode
+xmrefo  ib    enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ off in power-down
+xmpb    nbp   ib    vss   vss   sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ 10 uA to the PMOS diode
+xmpbe   vbp   en    nbp   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ min length cut
+xmpd    vbp   vbp   vdda  vdda  sg13_lv_pmos w=9u l=0.5u ng=3 as=2.04p ad=2.04p ps=13.4u pd=13.4u            $ PMOS unit fingers
+xmpdo   vbp   en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ off in power-down
+xcvbp   vbp   vdda  cap_cmim w=6u l=6u                                                                       $ holds vbp against CMFB refresh
+
+* tail
+xmtc    rail  enb   vdda  vdda  sg13_lv_pmos w=40u l=0.13u ng=4 as=10.2p ad=10.2p ps=62u pd=62u              $ min length cut
+xmt     tail  vbp   rail  vdda  sg13_lv_pmos w=156u l=0.5u ng=52 as=27.5p ad=27.5p ps=180u pd=180u           $ 173 uA
+
+* input pairs
+xm1a    f1    ip    tail  tail  sg13_lv_pmos w=60u l=0.2u ng=6 as=13.6p ad=13.6p ps=82.7u pd=82.7u           $ direct half, 50 uA, gm/Id 19
+xm1b    d3    ip    tail  tail  sg13_lv_pmos w=40u l=0.2u ng=4 as=10.2p ad=10.2p ps=62u pd=62u               $ recycled half, 30 uA
+xm2a    f2    in    tail  tail  sg13_lv_pmos w=60u l=0.2u ng=6 as=13.6p ad=13.6p ps=82.7u pd=82.7u           $ direct half, 50 uA, gm/Id 19
+xm2b    d4    in    tail  tail  sg13_lv_pmos w=40u l=0.2u ng=4 as=10.2p ad=10.2p ps=62u pd=62u               $ recycled half, 30 uA
+
+* recycling mirrors, K = 4
+xm3b    d3    d3    vss   vss   sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u           $ mirror unit, pole above 1 GHz
+xm3a    f2    d3    vss   vss   sg13_lv_nmos w=24u l=0.25u ng=4 as=6.12p ad=6.12p ps=38u pd=38u              $ 4 units, 100 uA
+xm4b    d4    d4    vss   vss   sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u           $ mirror unit, pole above 1 GHz
+xm4a    f1    d4    vss   vss   sg13_lv_nmos w=24u l=0.25u ng=4 as=6.12p ad=6.12p ps=38u pd=38u              $ 4 units, 100 uA
+
+* output branches
+xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
+xm6     on    vbcn  f2    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
+xm9     op    vbcp  s7    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
+xm10    on    vbcp  s8    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
+xm7     s7    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u          $ CMFB controlled, 53 uA
+xm8     s8    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u          $ CMFB controlled, 53 uA
+
+* NMOS cascode bias
+xmcs    vbcn  vbp   vdda  vdda  sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u            $ 7 uA
+xmcr    vbcn  vbcn  xcn   vss   sg13_lv_nmos w=2.2u l=0.35u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u       $ cascode replica
+xmcl    xcn   vbcn  vss   vss   sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ folding node near 0.2 V
+xmcno   vbcn  enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ off in power-down
+
+* PMOS cascode bias
+xmps    vbcp  ib    vss   vss   sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ 5 uA
+xmpr    vbcp  vbcp  xcp   vdda  sg13_lv_pmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u            $ cascode replica
+xmpl    xcp   vbcp  vdda  vdda  sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ sets the top source drain
+xmpo    vbcp  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ off in power-down
+
+* output load
+xcop    op    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
+xcon    on    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
+
+.ends ota

@@ -1,0 +1,94 @@
+=============================
+rimstone-shaper design notes
+=============================
+
+Each note records a design failure met while building the channel, with its
+cause and the fix taken. Figures name the run that gave them.
+
+1 Logic and co-simulation
+=========================
+
+1.1 Double clock edges in the sequencer
+---------------------------------------
+
+The first channel decks advanced the sequencer by two states on some clock
+edges. The adc_bridge between the analog pins and the Verilog had separate
+low and high thresholds (0.4 V and 0.8 V). Where ngspice placed a timepoint
+between them, the bridge output was unknown for that point, and Icarus took
+the 0 to X and X to 1 steps as two rising edges. The bridges now use one
+threshold at VDDD/2. Found with a 20-inverter test deck and a clock counter
+in a debug copy of the sequencer, at tran steps of 10 ps.
+
+1.2 Clamp closed on a CSA output far from rest
+----------------------------------------------
+
+The sequencer first closed the clamp in the same cycle as the CSA reset, also
+in the one idle cycle between back-to-back frames. After a large charge, x sits
+up to 0.25 V below rest at that moment, so Cc (then 6 pF) dumped up to 1.5 pC
+into the clamp level. The clamp now closes two cycles after the CSA reset
+(`CLAMP_DELAY`), in idle as well, when x is back at rest and Cc only carries the
+drift of one frame.
+
+2 Front end
+===========
+
+2.1 Clamp level moved by every frame
+------------------------------------
+
+The first whole-channel frames gave a gain error of -205 % at typ (the
+`frame` bench through `signoff sim`, before the fixes below): wrong sign and
+frames that did not repeat. Debug runs of the first 1.9 us, saving x, s, out,
+ref and vclamp, showed vclamp moving by up to 36 mV between frames and by 10 mV
+inside a window, and ref following it. Three causes were found and fixed:
+
+* The clamp tied s to vclamp, the output of an rppd divider with 2 pF of
+  decoupling, so each clamp dumped the charge of Cc into it. s is now clamped
+  to ref, the output of driver B, which absorbs the charge within
+  nanoseconds.
+* vclamp shared one divider string with vcmi. When out steps, the array top
+  plates push their charge through the parked bottom plates into vcmi, tens of
+  mV at a time, and the string carried part of it into vclamp. vclamp now has
+  a string and a 4 pF capacitor of its own.
+* The output sign was taken from the plan's description of the transfer. A
+  positive weight removes charge from the ip side of the integrator, so on
+  rises. OUTP now follows on, and a positive charge at a positive WF gives a
+  positive OUTP - OUTN.
+
+With these fixes the pedestal frames repeat within 0.1 mV on every node of the
+sampling chain, and the 20 ns mode gain error at typ fell from -7.3 % to
+-2.1 % (debug runs e1 and e3, same deck, only the bias cell changed).
+
+2.2 Signal lost into node s
+---------------------------
+
+With Cc at 6 pF the x-to-s loss was 1.2 % to 1.4 % over the corners, most of it
+into the 54 fF input of driver A. A driver with a lower input capacitance was
+tried and lost accuracy at slow_cold. Cc is now 12 pF, which halved the loss;
+the 20 ns mode gain error at typ went from -2.1 % to -1.5 % (debug runs e3 and
+e4).
+
+2.3 Driver gain error
+---------------------
+
+The unity-gain drivers have a gain error of -1.1 % to -1.4 % over the signal
+range, against an aim of 0.3 %. The drain of the diode-side input device sits
+at a fixed mirror node, so its drain-source voltage follows the input. A
+cascode there needs a gate below ground at slow_cold, and a two-stage driver
+with 0.1 % error took 12 ns to settle a 0.125 V step. Both drivers share the
+error, and the channel still meets the function rows at typ, so the driver is
+kept and the error is budgeted.
+
+3 Simulation time
+=================
+
+3.1 Timepoints of a frame
+-------------------------
+
+A whole-channel frame first took about 40 timepoints per nanosecond, at 15 ms
+each. The serial weight load through transistor pin receivers and the
+100 MHz CMFB phases set that pace even in idle. The digital pins now reach the
+sequencer through the bridges alone, with their pad capacitance, and the CMFB
+phases are made from ph, which the sequencer keeps toggling at half the clock
+rate outside the window. With reltol 1e-3 instead of 1e-4 a 300 ns stretch
+took 40 s of CPU instead of 84 s. The 20 ns mode gain at typ was compared at
+both tolerances (see the results table).

@@ -1,0 +1,121 @@
+===============================
+rimstone-shaper design review
+===============================
+
+1 Findings
+==========
+
+The architecture plan was read against the specification before any circuit
+was designed. The findings below each carry a failing case that was worked
+through by hand, the fix taken into the plan, and the bench or run that covers
+it now. Cases R10 to R13 came from a second reading of the plan and the
+specification, also without simulation.
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Cross-coupled arrays sample every weight twice, 10 ns apart, the
+       second time not bottom-plate sampled; a charge 1 ns after an instant
+       reads 5.4 % of peak off.
+     - serious
+     - Phase 2 shorts the top plates of both arrays together; the early
+       phase 1 edge (p1e) is the one sampling instant; CF is 252 units.
+     - wf (charges on both sides of an instant and in phase 2), wfsum
+   * - R2
+     - The CSA rest level moves from 0.5 V to 0.97 V over the corners, so a
+       full-scale charge leaves an NMOS-input driver without headroom at
+       slow_cold.
+     - serious
+     - Coupling capacitor Cc clamped to VCLAMP at reset; driver A follows s,
+       driver B buffers VCLAMP; PMOS-input drivers.
+     - inl and frame at slow_cold and fast_hot
+   * - R3
+     - Mid-rail switches at 0.5 V are near threshold at slow_cold: CSA reset,
+       top plates, phase-2 short and the integrator output short are too
+       slow, and wake-up from a pad at VDDA takes tens of microseconds.
+     - serious
+     - Bootstrapped minimum-length NMOS for each such switch; switch tables
+       with Ron·C at slow_cold in each cell; p+ junction holds the pad at
+       VDDA in power-down.
+     - wake from a pad at VDDA at every corner; frame after a full-scale
+       frame
+   * - R4
+     - Switches frozen for AC leave the OTA inputs, the CMFB node and the CSA
+       input without a DC path, and a closed CSA reset reads 40 degrees low.
+     - serious
+     - Loop benches hold the operating point with DC-only paths, break the
+       loop with a probe, measure the CSA in the window state and cross-check
+       with a small-step transient.
+     - csa_loop, ota_loop, buf_loop
+   * - R5
+     - Minimum-length complementary input pairs overlap only above about
+       1.44 V at slow_cold, so the output buffers have a dead band at 1.08 V.
+     - serious
+     - Input pairs of L near 1 um sized to overlap at slow_cold.
+     - buf_loop at three input levels; inl at slow_cold
+   * - R6
+     - 70 uA drivers slew the array too slowly and leave 0.4 % to 0.65 % INL
+       at slow_cold.
+     - serious
+     - Half the phase-1 step with R1; drivers of about 140 uA.
+     - inl at slow_cold
+   * - R7
+     - A 112-flop weight bank clocked at 100 MHz draws about 0.4 mA that no
+       budget counted.
+     - serious
+     - The bank shifts on sck only; the frame register takes one gated clock
+       pulse per load; the flow reports the sequencer current and the goal
+       active_total adds it.
+     - seq_flow and active_total (pending)
+   * - R8
+     - The ENC budget left out the output buffers' kT/C, and the white term
+       does not fall in the 160 ns mode.
+     - minor
+     - Buffer Miller capacitors of 1 pF or more; SPEED switches a
+       band-limiting capacitor on the CSA output; enc160 printed unmet if
+       over 900 e.
+     - model rows enc20 and enc160 (pending)
+   * - R9
+     - The wf bench at three corners and five mismatch seeds would take most
+       of the CI time.
+     - serious
+     - The mismatch row uses the short wfsum bench; each bench records its
+       CPU time.
+     - wfsum, CPU times in the README
+   * - R10
+     - A charge injected only 2 ns after each instant hides a slow front end:
+       2 ns before an instant it misses the step by up to 8 % of peak.
+     - serious
+     - The judged wf bench steps the charge through one whole period at the
+       largest weight and compares with one target curve from the programmed
+       weights and the nominal front-end response, fixed for all corners.
+     - wf
+   * - R11
+     - Between frames the controls are undefined; a boosted reset switch held
+       on through a long idle loses its boost to leakage.
+     - serious
+     - Idle holds reset and clamp on; the sequencer opens the boosted
+       switches for one cycle every 32 cycles and at frame start.
+     - wake (first frame after 2 us of idle from a pad at VDDA)
+   * - R12
+     - SPEED is latched for the sequencer but reached the CSA band limit
+       directly, so a SPEED change mid-frame corrupts that frame.
+     - serious
+     - The sequencer drives the CSA band limit from its latched SPEED.
+     - frame (SPEED changes in the middle of a 20 ns mode frame)
+   * - R13
+     - sload in mid-frame changed the weights of the running frame.
+     - serious
+     - sload toggles a request that is synchronised to CLK; the bank is
+       copied by one gated clock pulse at the next frame start; sck is not
+       allowed between sload and that copy.
+     - seq_tb (pending)
