@@ -139,6 +139,16 @@ POST = {
 }
 
 
+def run_minutes(folder, bench):
+    """Minutes from the deck being written to the waveform file being closed:
+    the wall time of one single-threaded ngspice run."""
+    deck = folder / "run.sp"
+    data = folder / f"{bench}.dat"
+    if not deck.exists():
+        raise measure.MeasureError(f"no run.sp in {folder}")
+    return (data.stat().st_mtime - deck.stat().st_mtime) / 60.0
+
+
 def main(argv):
     if not argv or argv[0] not in POST:
         print(__doc__, file=sys.stderr)
@@ -148,6 +158,7 @@ def main(argv):
     function, columns = POST[bench]
     table = measure.read_wrdata(folder / f"{bench}.dat", columns)
     figures = function(table, frames.read_weights(), supply_voltage())
+    figures["run_min"] = run_minutes(folder, bench)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise measure.MeasureError(f"{name} is not finite")

@@ -90,5 +90,6 @@ each. The serial weight load through transistor pin receivers and the
 sequencer through the bridges alone, with their pad capacitance, and the CMFB
 phases are made from ph, which the sequencer keeps toggling at half the clock
 rate outside the window. With reltol 1e-3 instead of 1e-4 a 300 ns stretch
-took 40 s of CPU instead of 84 s. The 20 ns mode gain at typ was compared at
-both tolerances (see the results table).
+took 40 s of CPU instead of 84 s. The 20 ns mode gain error at typ was
+-1.48 % with reltol 1e-3 and -1.55 % with 1e-4 (debug runs e4 and e5 of the
+first 1.9 us of the frame bench), so the benches run at 1e-3.

@@ -115,3 +115,32 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(garbled, ("v(a)",))
     with pytest.raises(FileNotFoundError):
         measure.read_wrdata(tmp_path / "missing.dat", ("v(a)",))
+
+
+def test_run_minutes(tmp_path):
+    import os
+    import post
+
+    deck = tmp_path / "run.sp"
+    data = tmp_path / "frame.dat"
+    deck.write_text("deck\n")
+    data.write_text(" time v(a)\n 0 1\n")
+    os.utime(deck, (1000.0, 1000.0))
+    os.utime(data, (1000.0 + 90.0, 1000.0 + 90.0))
+    assert post.run_minutes(tmp_path, "frame") == pytest.approx(1.5)
+    deck.unlink()
+    with pytest.raises(measure.MeasureError):
+        post.run_minutes(tmp_path, "frame")
+
+
+def test_nominal_capacitors_and_gain():
+    import post
+
+    unit = post.cap_size("caparray", "xup0_0")
+    assert unit == pytest.approx(20.016e-15, rel=1e-4)
+    assert post.cap_size("caparray", "xcf_p") / unit == pytest.approx(252.0, rel=1e-3)
+    gain = post.nominal_gain(frames.read_weights())
+    feedback = post.cap_size("csa", "xcf")
+    assert gain == pytest.approx(447 / 252.0 / feedback, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        post.cap_size("caparray", "xnothing")
