@@ -177,7 +177,9 @@ def plan_wf(weights):
 
 
 def plan_wfsum(weights):
-    return [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (0, -30e-9), "before window")]
+    # A charge before the window is removed by the clamp, so the charge comes
+    # just after the first sampling instant and reaches samples 2 to 16.
+    return [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (1, PEAK_OFFSET), "after sample 1")]
 
 
 def plan_supply(weights):

@@ -96,18 +96,25 @@ def wf_error_pct(measured, targets, peak_measured, peak_target):
     return 100.0 * float(np.max(np.abs(measured - targets)))
 
 
-def plateau_error_pct(partials, weights):
-    """Integrator partial sums after each transfer, against the running sums of the
-    weights, scaled at the largest running sum; in % of that peak."""
+def plateau_error_pct(partials, targets):
+    """Integrator partial sums after successive transfers against their targets,
+    scaled at the largest target; in % of the partial sum there."""
     partials = np.asarray(partials, dtype=float)
-    sums = np.cumsum(np.asarray(weights, dtype=float))
-    if partials.size != SAMPLES or sums.size != SAMPLES:
-        raise MeasureError("plateaus need 16 partial sums and 16 weights")
-    peak = int(np.argmax(np.abs(sums)))
-    if partials[peak] == 0:
+    targets = np.asarray(targets, dtype=float)
+    if partials.size < 2 or partials.size != targets.size:
+        raise MeasureError("plateaus need two or more partial sums, each with a target")
+    peak = int(np.argmax(np.abs(targets)))
+    if partials[peak] == 0 or targets[peak] == 0:
         raise MeasureError("no signal at the WF peak")
-    scale = partials[peak] / sums[peak]
-    return 100.0 * float(np.max(np.abs(partials - scale * sums)) / abs(partials[peak]))
+    scale = partials[peak] / targets[peak]
+    return 100.0 * float(np.max(np.abs(partials - scale * targets)) / abs(partials[peak]))
+
+
+def partial_targets(weights, instants, inject, tau, first):
+    """Running sums, from sample `first` on, of each weight times the share of
+    the charge that the front end has delivered at its sampling instant."""
+    shares = [w * front_end_step(t - inject, tau) for w, t in zip(weights, instants)]
+    return np.cumsum(shares)[first - 1:]
 
 
 def mean_current(time, current, start, stop):

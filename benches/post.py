@@ -97,15 +97,18 @@ def post_wf(table, weights, vddd):
 def post_wfsum(table, weights, vddd):
     pedestal_frame, charge_frame = frames.frames_for("wfsum", weights)
     integrator = table["v(xch.op)"] - table["v(xch.on)"]
+    first = 2
 
     def partials(frame):
-        times = [frame.instant(sample + 1) - 3e-9 for sample in range(1, 16)]
+        times = [frame.instant(sample + 1) - 3e-9 for sample in range(first, 16)]
         times.append(frame.hold + 8e-9)
         return np.array([measure.window_mean(table["time"], integrator, t - 1e-9, t)
                          for t in times])
 
     plateaus = partials(charge_frame) - partials(pedestal_frame)
-    return {"error_pct": measure.plateau_error_pct(plateaus, weights)}
+    instants = [charge_frame.instant(sample) for sample in range(1, 17)]
+    targets = measure.partial_targets(weights, instants, charge_frame.inject, FRONT_END_TAU, first)
+    return {"error_pct": measure.plateau_error_pct(plateaus, targets)}
 
 
 def post_supply(table, weights, vddd):

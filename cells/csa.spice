@@ -7,6 +7,9 @@
 *   xrs     nmos 2u/0.13   x + 0.9 VDDA    in = x 0.78 / 0.62 / 0.96 V  680 ohm * 1.76 pF = 1.2 ns
 *   xcl     nmos 10u/0.13  clamp (VDDD)    vclamp 0.45 / 0.40 / 0.49 V  550 ohm * 6.6 pF  = 3.6 ns
 *   xsband  nmos 10u/0.13  spd (VDDD)      band plate 0 V               75 ohm * 6.6 pF   = 0.5 ns
+*   xtbn/p  tg 0.7u/0.13   spdb / spd      x 0.53-0.78 / 0.37-0.62 /    59 kohm * 6.6 pF  = 0.4 us
+*                                            0.71-0.96 V
+* xtbn/p only hold the band plate at x, so no signal charge passes them.
 * xrs also carries the wake-up current from a pad at VDDA + 0.5 V.
 
 .subckt csa in x s rst rstb clamp clampb spd spdb vclamp ib en vdda vss
@@ -98,10 +101,16 @@ xbg2    gmid  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps
 xcc     s     x     cap_cmim w=89.4u  l=89.4u                                                      $ 12 pF, 0.6 % loss into node s and its driver
 xcl     s     clamp vclamp vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.5p  ad=2.5p  ps=15.4u pd=15.4u   $ Ron*Cc 3.6 ns at slow_cold, little load on s
 
-* The band plate floats while spd is low. Closed-loop time constant about
-* 6.5 ns with it floating, 30 ns with it grounded (typ).
+* While spd is low the band plate is tied to x, so the capacitor carries no
+* charge and adds no load. A floating plate is pushed below vss when x falls
+* from VDDA at wake, and the subthreshold current of xsband then slows the
+* first frames by several percent. After spd falls the plate takes about
+* 2 us to reach x, so the mode is best changed during reset. Closed-loop time
+* constant about 6.5 ns with the plate tied, 30 ns with it grounded (typ).
 xcband  x     band  cap_cmim w=63u l=63u                                                           $ 6 pF
 xsband  band  spd   vss   vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u  $ Ron*C 0.5 ns
+xtbn    band  spdb  x     vss   sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u  $ DC only, little junction on x
+xtbp    band  spd   x     vdda  sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u  $ x near VDDA at wake
 
 cw_x    x     vss   10f                                                                            $ wire load
 cw_s    s     vss   10f                                                                            $ wire load

@@ -88,16 +88,20 @@ The findings are listed in the table below.
      - The wf bench at three corners and five mismatch seeds would take most
        of the CI time.
      - serious
-     - The mismatch row uses the short wfsum bench; each bench records its
-       CPU time.
-     - wfsum, CPU times in the README
+     - The mismatch row uses the short wfsum bench, which reads 15 plateaus
+       from the integrator for one charge that arrives just after the first
+       sampling instant (a charge before the window is removed by the clamp);
+       each bench prints its run time.
+     - wfsum, run times in the README
    * - R10
      - A charge injected only 2 ns after each instant hides a slow front end:
        2 ns before an instant it misses the step by up to 8 % of peak.
      - serious
      - The judged wf bench steps the charge through one whole period at the
-       largest weight and compares with one target curve from the programmed
-       weights and the nominal front-end response, fixed for all corners.
+       largest weight (six points from 6 ns before to 14 ns after its sampling
+       instant) and compares with one target curve from the programmed weights
+       and the nominal front-end response (two poles of 4.35 ns, fitted at
+       typ), fixed for all corners.
      - wf
    * - R11
      - Between frames the controls are undefined; a boosted reset switch held

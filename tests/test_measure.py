@@ -71,16 +71,30 @@ def test_wf_target_of_step_weights():
 def test_plateau_error_exact_and_swapped_sign():
     weights = frames.read_weights()
     sums = np.cumsum(weights)
-    assert measure.plateau_error_pct(0.001 * sums, weights) == pytest.approx(0, abs=1e-9)
+    assert measure.plateau_error_pct(0.001 * sums, sums) == pytest.approx(0, abs=1e-9)
     bad = 0.001 * sums
     bad[0] = -bad[0]
     peak = np.max(np.abs(sums))
-    assert measure.plateau_error_pct(bad, weights) == pytest.approx(100 * 2 * 63 / peak, rel=1e-6)
+    assert measure.plateau_error_pct(bad, sums) == pytest.approx(100 * 2 * 63 / peak, rel=1e-6)
+    assert measure.plateau_error_pct(-bad, sums) == pytest.approx(100 * 2 * 63 / peak, rel=1e-6)
 
 
-def test_plateau_error_needs_sixteen():
+def test_plateau_error_needs_matching_lengths():
     with pytest.raises(measure.MeasureError):
-        measure.plateau_error_pct(np.ones(15), frames.read_weights())
+        measure.plateau_error_pct(np.ones(15), np.ones(14))
+    with pytest.raises(measure.MeasureError):
+        measure.plateau_error_pct(np.zeros(15), np.ones(15))
+
+
+def test_partial_targets_settled_charge():
+    weights = frames.read_weights()
+    instants = [100e-9 + 20e-9 * k for k in range(16)]
+    targets = measure.partial_targets(weights, instants, 110e-9, 1e-12, 2)
+    assert targets.size == 15
+    assert targets[0] == pytest.approx(weights[1])
+    assert targets[-1] == pytest.approx(weights[1:].sum())
+    early = measure.partial_targets(weights, instants, 50e-9, 1e-12, 2)
+    assert early[0] == pytest.approx(weights[0] + weights[1])
 
 
 def test_window_mean_and_bounds():
