@@ -78,6 +78,25 @@ with 0.1 % error took 12 ns to settle a 0.125 V step. Both drivers share the
 error, and the channel still meets the function rows at typ, so the driver is
 kept and the error is budgeted.
 
+2.4 Floating plate of the band-limit capacitor
+----------------------------------------------
+
+The first frame 2 us after enable had 3.2 % less gain than a settled frame
+(the wake bench through `signoff sim` at typ), and the settled frames of the
+same run were still 1.8 % below those of the frame bench. A CSA-only deck with
+a charge 2 us and 4 us after enable showed the pad, the CSA's virtual ground,
+decaying with a time constant near 150 ns after the first charge. The cause
+was the bottom plate of the 6 pF band-limit capacitor, which floated while spd
+was low. When x fell from VDDA to its rest level at wake-up, the plate was
+pushed to about -0.2 V, below the source of its grounding switch, whose
+subthreshold current then loaded x. A small transmission gate now ties the
+plate to x while spd is low, so the capacitor carries no charge and no node
+depends on leakage. The first response now matches the settled one within
+0.01 % at every corner in that deck, and the loop margin is unchanged. After
+SPEED falls the plate needs about 2 us (59 kohm and 6 pF at slow_cold) to
+reach x, so a change from the 160 ns mode to the 20 ns mode wants that long
+before the next frame.
+
 3 Simulation time
 =================
 
