@@ -97,10 +97,54 @@ SPEED falls the plate needs about 2 us (59 kohm and 6 pF at slow_cold) to
 reach x, so a change from the 160 ns mode to the 20 ns mode wants that long
 before the next frame.
 
-3 Simulation time
+With this fix the wake row reads 0.001 %, 0.012 % and 0.036 % at typ,
+slow_cold and fast_hot (run ci-1221), down from 3.2 % at typ.
+
+2.5 Open problems of the first cut
+----------------------------------
+
+The problems below are known and not yet mended. None of them fails a row in
+run ci-1221 except the INL at slow_cold, which is pending.
+
+* The sampling drivers have a gain error of about -1.2 %, and a phase margin
+  of 51 degrees with a 0.2 pF load in their own bench.
+* The integrator OTA has 45 dB to 51 dB of loop gain against the 55 dB aimed
+  for, and its closed-loop time constant is 1.42 ns at slow_cold. Its output
+  branches were lengthened for margin and no longer hold a minimum-length
+  device in power-down; the power-down row is still met (0.50 uA at fast_hot).
+* The beta multiplier gives 6.7 uA, 10 uA and 14.9 uA at slow_cold, typ and
+  fast_hot, so every block runs at two thirds of its current at slow_cold.
+* vclamp and vcmi are fixed fractions of VDDA, so s swings down to 0.15 V at
+  1.08 V instead of 0.2 V.
+* The bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices.
+* signoff notes that the operating point of the wf, inl and frame decks
+  converged only through ngspice's transient fallback at some corner. Each of
+  these decks spends 500 ns on the serial weight load before its first frame,
+  and the pedestal frames repeat within 0.1 mV, but no node set has been
+  written yet.
+* The csa_loop deck stopped at its first step ("timestep too small") after
+  small changes to the CSA netlist in the hands of two designers; it runs at
+  every corner as committed.
+
+3 Measurements
+==============
+
+3.1 A charge before the window is clamped away
+----------------------------------------------
+
+The first mismatch run of the wfsum bench read plateau errors of 8 % to 16 %
+of peak. Its charge arrived 30 ns before the window, while the clamp still
+held s, so the arrays saw almost no signal and the errors were noise on a
+tiny peak. A charge before the window reaches the WF as zero by design. The
+bench now injects its charge 3 ns after the first sampling instant, reads the
+15 partial sums of samples 2 to 16, and compares them with targets from the
+programmed weights and the nominal front-end response. The five seeds now
+read 0.50 % to 1.04 % (run ci-1221).
+
+4 Simulation time
 =================
 
-3.1 Timepoints of a frame
+4.1 Timepoints of a frame
 -------------------------
 
 A whole-channel frame first took about 40 timepoints per nanosecond, at 15 ms

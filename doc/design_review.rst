@@ -29,7 +29,8 @@ The findings are listed in the table below.
      - serious
      - Phase 2 shorts the top plates of both arrays together; the early
        phase 1 edge (p1e) is the one sampling instant; CF is 252 units.
-     - wf (charges on both sides of an instant and in phase 2), wfsum
+     - wf and wfsum; in run ci-1221 the WF error is at most 3.42 % of
+       peak (slow_cold) and 1.04 % over five mismatch seeds
    * - R2
      - The CSA rest level moves from 0.5 V to 0.97 V over the corners, so a
        full-scale charge leaves an NMOS-input driver without headroom at
@@ -37,7 +38,8 @@ The findings are listed in the table below.
      - serious
      - Coupling capacitor Cc clamped to VCLAMP at reset; driver A follows s,
        driver B buffers VCLAMP; PMOS-input drivers.
-     - inl and frame at slow_cold and fast_hot
+     - inl and frame at slow_cold and fast_hot; ci-1221 meets function at
+       every corner, INL is 0.746 % at slow_cold and pending
    * - R3
      - Mid-rail switches at 0.5 V are near threshold at slow_cold: CSA reset,
        top plates, phase-2 short and the integrator output short are too
@@ -46,8 +48,8 @@ The findings are listed in the table below.
      - Bootstrapped minimum-length NMOS for each such switch; switch tables
        with Ron·C at slow_cold in each cell; p+ junction holds the pad at
        VDDA in power-down.
-     - wake from a pad at VDDA at every corner; frame after a full-scale
-       frame
+     - wake from a pad at VDDA at every corner (at most 0.036 % in ci-1221);
+       frame, whose pedestal and charge frames follow a full-scale frame
    * - R4
      - Switches frozen for AC leave the OTA inputs, the CMFB node and the CSA
        input without a DC path, and a closed CSA reset reads 40 degrees low.
@@ -55,19 +57,20 @@ The findings are listed in the table below.
      - Loop benches hold the operating point with DC-only paths, break the
        loop with a probe, measure the CSA in the window state and cross-check
        with a small-step transient.
-     - csa_loop, ota_loop, buf_loop
+     - csa_loop, ota_loop, buf_loop, each met at every corner in ci-1221
    * - R5
      - Minimum-length complementary input pairs overlap only above about
        1.44 V at slow_cold, so the output buffers have a dead band at 1.08 V.
      - serious
      - Input pairs of L near 1 um sized to overlap at slow_cold.
-     - buf_loop at three input levels; inl at slow_cold
+     - buf_loop at three input levels (at least 62.1 degrees in ci-1221);
+       inl at slow_cold, pending
    * - R6
      - 70 uA drivers slew the array too slowly and leave 0.4 % to 0.65 % INL
        at slow_cold.
      - serious
      - Half the phase-1 step with R1; drivers of about 140 uA.
-     - inl at slow_cold
+     - inl at slow_cold, pending; the drivers draw about 178 uA at typ
    * - R7
      - A 112-flop weight bank clocked at 100 MHz draws about 0.4 mA that no
        budget counted.
@@ -109,13 +112,15 @@ The findings are listed in the table below.
      - serious
      - Idle holds reset and clamp on; the sequencer opens the boosted
        switches for one cycle every 32 cycles and at frame start.
-     - wake (first frame after 2 us of idle from a pad at VDDA)
+     - wake (first frame after 2 us of idle from a pad at VDDA); no run yet
+       starts with the boost capacitors discharged
    * - R12
      - SPEED is latched for the sequencer but reached the CSA band limit
        directly, so a SPEED change mid-frame corrupts that frame.
      - serious
      - The sequencer drives the CSA band limit from its latched SPEED.
-     - frame (SPEED changes in the middle of a 20 ns mode frame)
+     - frame (SPEED changes in the middle of a 20 ns mode frame, whose gain
+       still meets function_typ in ci-1221)
    * - R13
      - sload in mid-frame changed the weights of the running frame.
      - serious

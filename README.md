@@ -22,7 +22,57 @@ power-pulsed through its EN pin.
  CLK, SPEED, START, sck/sdi/sload -- sequencer (SystemVerilog, d_cosim) -- phasegen -- switch gates
 ```
 
-RESULTS_TABLE
+## Results
+
+The figures below come from one run, named here **ci-1221**: `bash .ci/run` on
+a clean clone of commit e2ce902 with an empty HOME, on 2026-12-21, which ended
+in `SIGNOFF OPEN` with exit 0. Every figure is from the schematic with
+estimated wire loads; no block is drawn or extracted yet, although the
+specification asks for the extracted core on the rows marked (x). The limits
+are the specification's, and every unmet row is in `signoff/pending`.
+
+| Row | Limit | typ | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typ: gain error, both modes | 3 % | 2.02 | | | met |
+| function: gain spread, both modes | 15 % | 2.02 | 13.32 | 9.04 | met |
+| wf_error: WF error over injection time (x) | 5 % of peak | 1.75 | 3.42 | 0.75 | met, schematic |
+| wf_error_mismatch: plateau error, 5 seeds at typ (x) | 5 % of peak | 0.50 to 1.04 | | | met, schematic |
+| inl (x) | 0.5 % of 0.4 pC | 0.217 | 0.746 | 0.216 | unmet at slow_cold, pending |
+| inl_stretch | 0.1 % of 0.4 pC | 0.217 | 0.746 | 0.216 | stretch, unmet |
+| wake: gain 2 us after enable | 1 % | 0.001 | 0.012 | 0.036 | met |
+| iactive: mean supply current over a frame | 1400 uA | 1247 | | | met |
+| ipd: analog power-down current | 2 uA | | | 0.50 | met |
+| ota_pm: OTA differential margin (x) | 55 deg | 58.7 | 59.9 | 56.1 | met, schematic |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 72.9 | 71.0 | 72.5 | met, schematic |
+| csa_pm: CSA loop margin | 55 deg | 72.7 | 72.2 | 72.5 | met |
+| buf_pm: output buffer margin | 55 deg | 66.9 | 69.2 | 62.1 | met |
+| bias_start: start-up after ramp and enable | 1000 ns | 980 | 983 | 977 | met |
+| enc20, enc160, gain_agree | | | | | model not built, pending |
+| seq_bench, seq_reset, seq_current, seq_routing, slacks | | | | | sequencer bench and flow not built, pending |
+| active_total (goal) | 1400 uA | | | | needs seq_current, pending |
+
+The 20 ns mode and 160 ns mode gain errors at typ are -2.02 % and +0.40 %.
+At slow_cold they are -13.3 % and -0.7 %. The wcs capacitor corner alone,
+with a 10 % larger Cf, should lower both by about 9 %; why the two modes
+differ by 12.6 % there has not been analysed yet.
+
+The run took 28.7 minutes on 8 cores and 180 CPU minutes. The single-threaded
+ngspice run times of ci-1221 are listed below in minutes. Both exceed the
+targets of 150 CPU minutes for a whole run and 8 minutes for the longest deck,
+which stands in `signoff/pending`.
+
+| Bench | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| frame | 10.4 | 10.9 | 10.5 |
+| wf | 14.0 | 14.7 | 13.9 |
+| wfsum (5 seeds at typ) | 3.9 each | | |
+| inl | 14.2 | 14.6 | 14.4 |
+| wake | 11.3 | 11.3 | 10.8 |
+| supply | 4.6 | | 4.7 |
+| csa_loop | 0.2 | 0.2 | 0.2 |
+| ota_loop | 0.2 | 0.2 | 0.3 |
+| buf_loop | 0.1 | 0.1 | 0.1 |
+| bias_start | 0.1 | 0.1 | 0.1 |
 
 ## Tools
 
