@@ -59,26 +59,26 @@ xcbfn    ib_bfn   cascode  mid_bfn  vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p
 * reference divider
 xmdiv    top      enb      vdda     vdda  sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          $ Ron 0.5 % of string
 xrdiv1   top      d1       vss            rppd w=0.5u l=17u b=0                                                       $ 1/8 of string, 20 uA
-xrdiv2   d1       d2       vss            rppd w=0.5u l=17u b=0
-xrdiv3   d2       d3       vss            rppd w=0.5u l=17u b=0
-xrdiv4   d3       vocm     vss            rppd w=0.5u l=17u b=0
-xrdiv5   vocm     d5       vss            rppd w=0.5u l=17u b=0
-xrdiv6   d5       vcmi     vss            rppd w=0.5u l=17u b=0
-xrdiv7   vcmi     d4       vss            rppd w=0.5u l=17u b=0
-xrdiv8   d4       vss      vss            rppd w=0.5u l=17u b=0
+xrdiv2   d1       d2       vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv3   d2       d3       vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv4   d3       vocm     vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv5   vocm     d5       vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv6   d5       vcmi     vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv7   vcmi     d4       vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
+xrdiv8   d4       vss      vss            rppd w=0.5u l=17u b=0                                                        $ 1/8 of string
 
 * clamp level divider
 * vclamp has a string of its own: the array bottom plates kick vcmi by tens
 * of mV, and a shared string carried that into ref during the window.
 xmdivc   topc     enb      vdda     vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ Ron 0.5 % of string
 xrdivc1  topc     c1       vss            rppd w=0.5u l=25u b=0                                                       $ 1/8 of string, 12 uA
-xrdivc2  c1       c2       vss            rppd w=0.5u l=25u b=0
-xrdivc3  c2       c3       vss            rppd w=0.5u l=25u b=0
-xrdivc4  c3       c4       vss            rppd w=0.5u l=25u b=0
-xrdivc5  c4       vclamp   vss            rppd w=0.5u l=25u b=0
-xrdivc6  vclamp   c6       vss            rppd w=0.5u l=25u b=0
-xrdivc7  c6       c7       vss            rppd w=0.5u l=25u b=0
-xrdivc8  c7       vss      vss            rppd w=0.5u l=25u b=0
+xrdivc2  c1       c2       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc3  c2       c3       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc4  c3       c4       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc5  c4       vclamp   vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc6  vclamp   c6       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc7  c6       c7       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc8  c7       vss      vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 
 * decoupling
 xcvcmi   vcmi     vss                     cap_cmim w=63u l=63u                                                        $ 6 pF, bottom-plate kicks

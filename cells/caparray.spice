@@ -76,177 +76,177 @@ xcf_p    ip    op    cap_cmim w=57.935u l=57.935u                               
 xcf_n    in    on    cap_cmim w=57.935u l=57.935u                                                        $ 252 Cu
 
 * bit 0
-xup0_0   tp    bp0   cap_cmim w=3.6u l=3.6u
-xun0_0   tn    bn0   cap_cmim w=3.6u l=3.6u
+xup0_0   tp    bp0   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun0_0   tn    bn0   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p0   bp0   cm0   vcmi  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ 1 x 0.5u per unit
-xcm_n0   bn0   cm0   vcmi  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xa_p0    bp0   a0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xa_n0    bn0   a0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb_p0    bp0   b0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xb_n0    bn0   b0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcm_n0   bn0   cm0   vcmi  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 0.5 um per unit of the bit, as array P
+xa_p0    bp0   a0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 0.5 um per unit of the bit, as array P
+xa_n0    bn0   a0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 0.5 um per unit of the bit, as array P
+xb_p0    bp0   b0    in    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 0.5 um per unit of the bit, as array P
+xb_n0    bn0   b0    ip    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u                  $ 0.5 um per unit of the bit, as array P
 
 * bit 1
-xup1_0   tp    bp1   cap_cmim w=3.6u l=3.6u
-xup1_1   tp    bp1   cap_cmim w=3.6u l=3.6u
-xun1_0   tn    bn1   cap_cmim w=3.6u l=3.6u
-xun1_1   tn    bn1   cap_cmim w=3.6u l=3.6u
+xup1_0   tp    bp1   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup1_1   tp    bp1   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun1_0   tn    bn1   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun1_1   tn    bn1   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p1   bp1   cm1   vcmi  vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ 2 x 0.5u per unit
-xcm_n1   bn1   cm1   vcmi  vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_p1    bp1   a1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa_n1    bn1   a1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb_p1    bp1   b1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xb_n1    bn1   b1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcm_n1   bn1   cm1   vcmi  vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 0.5 um per unit of the bit, as array P
+xa_p1    bp1   a1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 0.5 um per unit of the bit, as array P
+xa_n1    bn1   a1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 0.5 um per unit of the bit, as array P
+xb_p1    bp1   b1    in    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 0.5 um per unit of the bit, as array P
+xb_n1    bn1   b1    ip    vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ 0.5 um per unit of the bit, as array P
 
 * bit 2
-xup2_0   tp    bp2   cap_cmim w=3.6u l=3.6u
-xup2_1   tp    bp2   cap_cmim w=3.6u l=3.6u
-xup2_2   tp    bp2   cap_cmim w=3.6u l=3.6u
-xup2_3   tp    bp2   cap_cmim w=3.6u l=3.6u
-xun2_0   tn    bn2   cap_cmim w=3.6u l=3.6u
-xun2_1   tn    bn2   cap_cmim w=3.6u l=3.6u
-xun2_2   tn    bn2   cap_cmim w=3.6u l=3.6u
-xun2_3   tn    bn2   cap_cmim w=3.6u l=3.6u
+xup2_0   tp    bp2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup2_1   tp    bp2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup2_2   tp    bp2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup2_3   tp    bp2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun2_0   tn    bn2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun2_1   tn    bn2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun2_2   tn    bn2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun2_3   tn    bn2   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p2   bp2   cm2   vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ 4 x 0.5u per unit
-xcm_n2   bn2   cm2   vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_p2    bp2   a2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xa_n2    bn2   a2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb_p2    bp2   b2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xb_n2    bn2   b2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcm_n2   bn2   cm2   vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ 0.5 um per unit of the bit, as array P
+xa_p2    bp2   a2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ 0.5 um per unit of the bit, as array P
+xa_n2    bn2   a2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ 0.5 um per unit of the bit, as array P
+xb_p2    bp2   b2    in    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ 0.5 um per unit of the bit, as array P
+xb_n2    bn2   b2    ip    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u                    $ 0.5 um per unit of the bit, as array P
 
 * bit 3
-xup3_0   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_1   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_2   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_3   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_4   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_5   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_6   tp    bp3   cap_cmim w=3.6u l=3.6u
-xup3_7   tp    bp3   cap_cmim w=3.6u l=3.6u
-xun3_0   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_1   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_2   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_3   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_4   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_5   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_6   tn    bn3   cap_cmim w=3.6u l=3.6u
-xun3_7   tn    bn3   cap_cmim w=3.6u l=3.6u
+xup3_0   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_1   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_2   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_3   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_4   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_5   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_6   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup3_7   tp    bp3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_0   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_1   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_2   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_3   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_4   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_5   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_6   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun3_7   tn    bn3   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p3   bp3   cm3   vcmi  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u          $ 8 x 0.5u per unit
-xcm_n3   bn3   cm3   vcmi  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xa_p3    bp3   a3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xa_n3    bn3   a3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xb_p3    bp3   b3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xb_n3    bn3   b3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xcm_n3   bn3   cm3   vcmi  vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u                    $ 0.5 um per unit of the bit, as array P
+xa_p3    bp3   a3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u                    $ 0.5 um per unit of the bit, as array P
+xa_n3    bn3   a3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u                    $ 0.5 um per unit of the bit, as array P
+xb_p3    bp3   b3    in    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u                    $ 0.5 um per unit of the bit, as array P
+xb_n3    bn3   b3    ip    vss   sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u                    $ 0.5 um per unit of the bit, as array P
 
 * bit 4
-xup4_0   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_1   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_2   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_3   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_4   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_5   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_6   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_7   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_8   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_9   tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_10  tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_11  tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_12  tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_13  tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_14  tp    bp4   cap_cmim w=3.6u l=3.6u
-xup4_15  tp    bp4   cap_cmim w=3.6u l=3.6u
-xun4_0   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_1   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_2   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_3   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_4   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_5   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_6   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_7   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_8   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_9   tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_10  tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_11  tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_12  tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_13  tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_14  tn    bn4   cap_cmim w=3.6u l=3.6u
-xun4_15  tn    bn4   cap_cmim w=3.6u l=3.6u
+xup4_0   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_1   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_2   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_3   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_4   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_5   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_6   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_7   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_8   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_9   tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_10  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_11  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_12  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_13  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_14  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup4_15  tp    bp4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_0   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_1   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_2   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_3   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_4   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_5   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_6   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_7   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_8   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_9   tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_10  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_11  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_12  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_13  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_14  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun4_15  tn    bn4   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p4   bp4   cm4   vcmi  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u            $ 16 x 0.5u per unit
-xcm_n4   bn4   cm4   vcmi  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xa_p4    bp4   a4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xa_n4    bn4   a4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xb_p4    bp4   b4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xb_n4    bn4   b4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xcm_n4   bn4   cm4   vcmi  vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u                      $ 0.5 um per unit of the bit, as array P
+xa_p4    bp4   a4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u                      $ 0.5 um per unit of the bit, as array P
+xa_n4    bn4   a4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u                      $ 0.5 um per unit of the bit, as array P
+xb_p4    bp4   b4    in    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u                      $ 0.5 um per unit of the bit, as array P
+xb_n4    bn4   b4    ip    vss   sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u                      $ 0.5 um per unit of the bit, as array P
 
 * bit 5
-xup5_0   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_1   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_2   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_3   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_4   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_5   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_6   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_7   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_8   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_9   tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_10  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_11  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_12  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_13  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_14  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_15  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_16  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_17  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_18  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_19  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_20  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_21  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_22  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_23  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_24  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_25  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_26  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_27  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_28  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_29  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_30  tp    bp5   cap_cmim w=3.6u l=3.6u
-xup5_31  tp    bp5   cap_cmim w=3.6u l=3.6u
-xun5_0   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_1   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_2   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_3   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_4   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_5   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_6   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_7   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_8   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_9   tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_10  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_11  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_12  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_13  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_14  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_15  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_16  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_17  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_18  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_19  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_20  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_21  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_22  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_23  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_24  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_25  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_26  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_27  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_28  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_29  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_30  tn    bn5   cap_cmim w=3.6u l=3.6u
-xun5_31  tn    bn5   cap_cmim w=3.6u l=3.6u
+xup5_0   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_1   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_2   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_3   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_4   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_5   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_6   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_7   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_8   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_9   tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_10  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_11  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_12  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_13  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_14  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_15  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_16  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_17  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_18  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_19  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_20  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_21  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_22  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_23  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_24  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_25  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_26  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_27  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_28  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_29  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_30  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xup5_31  tp    bp5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_0   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_1   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_2   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_3   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_4   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_5   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_6   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_7   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_8   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_9   tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_10  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_11  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_12  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_13  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_14  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_15  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_16  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_17  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_18  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_19  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_20  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_21  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_22  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_23  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_24  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_25  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_26  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_27  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_28  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_29  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_30  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
+xun5_31  tn    bn5   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
 xcm_p5   bp5   cm5   vcmi  vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u         $ 32 x 0.5u per unit
-xcm_n5   bn5   cm5   vcmi  vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
-xa_p5    bp5   a5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
-xa_n5    bn5   a5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
-xb_p5    bp5   b5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
-xb_n5    bn5   b5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u
+xcm_n5   bn5   cm5   vcmi  vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
+xa_p5    bp5   a5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
+xa_n5    bn5   a5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
+xb_p5    bp5   b5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
+xb_n5    bn5   b5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
 
 .ends caparray

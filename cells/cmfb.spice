@@ -23,22 +23,22 @@ xcs_n    sn    sbn   cap_cmim w=3.6u l=3.6u                                     
 
 * refresh, cmf1
 xn_vocm_p sp    cmf1  vocm  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_vocm_p sp    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_vocm_p sp    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 xn_vocm_n sn    cmf1  vocm  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_vocm_n sn    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_vocm_n sn    cmf1b vocm  vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 xn_bias_p sbp   cmf1  vbp   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_bias_p sbp   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bias_p sbp   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 xn_bias_n sbn   cmf1  vbp   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_bias_n sbn   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bias_n sbn   cmf1b vbp   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 
 * share, cmf2
 xn_out_p sp    cmf2  op    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ transmission gate
-xp_out_p sp    cmf2b op    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_out_p sp    cmf2b op    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ PMOS half of the gate, as the NMOS
 xn_out_n sn    cmf2  on    vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ transmission gate
-xp_out_n sn    cmf2b on    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_out_n sn    cmf2b on    vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                    $ PMOS half of the gate, as the NMOS
 xn_ctrl_p sbp   cmf2  cmc   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_ctrl_p sbp   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_ctrl_p sbp   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 xn_ctrl_n sbn   cmf2  cmc   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate
-xp_ctrl_n sbn   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_ctrl_n sbn   cmf2b cmc   vdda  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u                   $ PMOS half of the gate, as the NMOS
 
 .ends cmfb
