@@ -22,6 +22,23 @@ power-pulsed through its EN pin.
  CLK, SPEED, START, sck/sdi/sload -- sequencer (SystemVerilog, d_cosim) -- phasegen -- switch gates
 ```
 
+## Pins
+
+The pins of the `channel` subcircuit are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| pad | in | detector pad, positive charge (holes) |
+| clk | in | 100 MHz clock |
+| rstn | in | asynchronous active-low reset of the sequencer |
+| speed | in | 0 for 20 ns sampling, 1 for 160 ns, taken at frame start |
+| start | in | begins a frame at the next clock edge; held high, frames run back to back |
+| sck, sdi, sload | in | serial load of 16 words (sign, then code from its top bit), applied at the next frame start; no sck between sload and that frame start |
+| en | in | enable of every analog block (VDDA level) |
+| outp, outn | out | result, held during VALID; a positive charge at a positive WF gives a positive OUTP - OUTN |
+| valid | out | high during the 4-cycle hold |
+| vdda, vddd, vss | supply | analog and digital supplies, ground |
+
 ## Results
 
 The figures below come from one run, named here **ci-1221**: `bash .ci/run` on
@@ -86,8 +103,11 @@ limits. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
-    make frame      # one run of the frame bench of the whole channel at typ
+    make frame      # the frame bench at typ: five frames of the whole channel
     make check      # tests, then the whole sign-off run
+
+`make frame` prints the frame bench's figures: the gain error in each mode,
+the pedestals and the full-scale output. It takes about 11 minutes.
 
 `make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
 `make stim` rewrites the generated stimulus in `benches/stim/` from
