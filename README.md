@@ -43,7 +43,8 @@ The pins of the `channel` subcircuit are listed below.
 
 The figures below come from one run, named here **ci-1221**: `bash .ci/run` on
 a clean clone of commit e2ce902 with an empty HOME, on 2026-12-21, which ended
-in `SIGNOFF OPEN` with exit 0. Every figure is from the schematic with
+in `SIGNOFF OPEN` with exit 0. A second clean-clone run, on commit a93eb1d,
+gave the same figures. Every figure is from the schematic with
 estimated wire loads; no block is drawn or extracted yet, although the
 specification asks for the extracted core on the rows marked (x). The limits
 are the specification's, and every unmet row is in `signoff/pending`.
