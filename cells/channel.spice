@@ -54,9 +54,9 @@ xcore out ref vcmi vocm op on p1 p1b p1e p1eb p2 p2b cm0 cm1 cm2 cm3 cm4 cm5
 +     ib_ota en vdda vss core
 
 * output buffers
-* A positive weight takes charge out of the ip side of the integrator, so on
-* rises: OUTP follows on, and a positive charge at a positive WF gives a
-* positive OUTP - OUTN.
+* A positive weight puts the charge of a positive input onto the ip side of
+* the integrator, so on rises: OUTP follows on, and a positive charge at a
+* positive WF gives a positive OUTP - OUTN.
 xbfp on outp ib_bfp en vdda vss outbuf
 xbfn op outn ib_bfn en vdda vss outbuf
 

@@ -49,10 +49,11 @@ inside a window, and ref following it. Three causes were found and fixed:
   plates push their charge through the parked bottom plates into vcmi, tens of
   mV at a time, and the string carried part of it into vclamp. vclamp now has
   a string and a 4 pF capacitor of its own.
-* The output sign was taken from the plan's description of the transfer. A
-  positive weight removes charge from the ip side of the integrator, so on
-  rises. OUTP now follows on, and a positive charge at a positive WF gives a
-  positive OUTP - OUTN.
+* The output sign had been derived with the wrong direction of the charge
+  transfer. With a positive weight and a positive charge, out falls below
+  ref, array P moves Csel (ref - out) / 2 onto the ip side of the
+  integrator, ip rises, op falls and on rises. OUTP now follows on, and a
+  positive charge at a positive WF gives a positive OUTP - OUTN.
 
 With these fixes the pedestal frames repeat within 0.1 mV on every node of the
 sampling chain, and the 20 ns mode gain error at typ fell from -7.3 % to
