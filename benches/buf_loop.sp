@@ -47,35 +47,48 @@ set failed = 0
 
 alter vin dc=$levellow
 ac dec 50 10k 2g
+* continuous phase, so a margin past -180 degrees cannot wrap into a pass
 let loop = v(out)/(1 - v(out))
+let loop_phase = cph(loop)
 let pm_point = -1000
-meas ac pm_point find vp(loop) when vm(loop)=1 fall=1
+meas ac pm_point find loop_phase when vm(loop)=1 fall=1
 if pm_point < -999
   set failed = 1
 end
 let pm_point = 180 + pm_point*180/pi
+if (pm_point <= 0) | (pm_point >= 180)
+  set failed = 1
+end
 set pmlow = "$&pm_point"
 
 alter vin dc=$levelmid
 ac dec 50 10k 2g
 let loop = v(out)/(1 - v(out))
+let loop_phase = cph(loop)
 let pm_point = -1000
-meas ac pm_point find vp(loop) when vm(loop)=1 fall=1
+meas ac pm_point find loop_phase when vm(loop)=1 fall=1
 if pm_point < -999
   set failed = 1
 end
 let pm_point = 180 + pm_point*180/pi
+if (pm_point <= 0) | (pm_point >= 180)
+  set failed = 1
+end
 set pmmid = "$&pm_point"
 
 alter vin dc=$levelhigh
 ac dec 50 10k 2g
 let loop = v(out)/(1 - v(out))
+let loop_phase = cph(loop)
 let pm_point = -1000
-meas ac pm_point find vp(loop) when vm(loop)=1 fall=1
+meas ac pm_point find loop_phase when vm(loop)=1 fall=1
 if pm_point < -999
   set failed = 1
 end
 let pm_point = 180 + pm_point*180/pi
+if (pm_point <= 0) | (pm_point >= 180)
+  set failed = 1
+end
 set pmhigh = "$&pm_point"
 
 * small-step cross-check at the middle level

@@ -157,3 +157,14 @@ rate outside the window. With reltol 1e-3 instead of 1e-4 a 300 ns stretch
 took 40 s of CPU instead of 84 s. The 20 ns mode gain error at typ was
 -1.48 % with reltol 1e-3 and -1.55 % with 1e-4 (debug runs e4 and e5 of the
 first 1.9 us of the frame bench), so the benches run at 1e-3.
+
+4.2 Wrapped phase in the buffer loop bench
+------------------------------------------
+
+A reading of the benches before the stop found that buf_loop took the loop
+phase with vp(), which wraps at -180 degrees, so a loop past -180 degrees at
+crossover would have read as a large margin. It now uses the continuous
+phase cph() and fails any margin outside 0 to 180 degrees. The margins of
+run ci-1221 are unchanged (66.9, 69.2 and 62.1 degrees at typ, slow_cold and
+fast_hot in single runs after the change), and the planted buffer fault still
+reads 39.6 degrees at typ and 45.6 degrees at slow_cold.
