@@ -158,6 +158,11 @@ took 40 s of CPU instead of 84 s. The 20 ns mode gain error at typ was
 -1.48 % with reltol 1e-3 and -1.55 % with 1e-4 (debug runs e4 and e5 of the
 first 1.9 us of the frame bench), so the benches run at 1e-3.
 
+The sequencer's outputs reach phasegen through dac_bridges with 80 ps edges,
+and phasegen's transistor gates drive every switch. These bridges, and the
+adc_bridges at the digital pins, are the only non-transistor elements at the
+boundary between the logic and the analog blocks.
+
 4.2 Wrapped phase in the buffer loop bench
 ------------------------------------------
 
