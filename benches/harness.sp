@@ -47,3 +47,5 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 * reltol 1e-3 halves the timepoints of a frame against 1e-4; the output
 * figures were compared at typ (see the design notes).
 .options method=gear reltol=1e-3
+* The d_cosim sequencer makes ngspice drop trtol to 1; 7 is its default.
+.options xtrtol=7
