@@ -10,9 +10,14 @@ BUILD   := build
 
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 COSIM   := $(BUILD)/rtl/seq_cosim.vvp
-STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wfsum supply wake)
+STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wake)
 
-.PHONY: all setup rtl stim frame bench check test signoff clean
+# range crossings: slow process at low supply and 85 C, fast process at high
+# supply and -20 C
+CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
+CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
+
+.PHONY: all setup rtl stim frame bench check test signoff mismatch crossings clean
 
 all: rtl
 
@@ -42,6 +47,18 @@ frame: setup rtl
 # any bench at one corner: make bench BENCH=inl CORNER=slow_cold
 bench: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# 30 fixed seeds of the plateau error and the gain at typ
+mismatch: setup rtl
+	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 --out $(BUILD)/mismatch
+
+# block benches at the range crossings, one run folder each
+crossings: setup rtl
+	@for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
+	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at \
+	        --out $(BUILD)/crossings/$$corner-$${at%%=*}$${at#*=} || exit 1; \
+	done
 
 test: setup
 	$(PYTHON) -m pytest -q tests

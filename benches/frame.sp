@@ -1,4 +1,4 @@
-frame bench: whole channel, both speed modes, gain against nominal capacitor ratios
+frame bench: whole channel, both speed modes after a SPEED change, gain against nominal capacitor ratios
 * ============================================================================
 * frame.sp    whole-channel frames in both speed modes
 * ============================================================================
@@ -6,14 +6,14 @@ frame bench: whole channel, both speed modes, gain against nominal capacitor rat
 .include benches/stim/frame.sp
 
 .tran 1n {tstop}
-.save v(outp) v(outn) v(valid)
+.save v(outp) v(outn) v(valid) v(xch.op) v(xch.on) v(xch.s)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata frame.dat v(outp) v(outn) v(valid)
+wrdata frame.dat v(outp) v(outn) v(valid) v(xch.op) v(xch.on) v(xch.s)
 rusage cputime
 .endc
 .end

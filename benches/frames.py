@@ -28,7 +28,7 @@ EDGE = 100e-12
 SAMPLING_DELAY = 1.6e-9
 
 # serial load
-SCK_PERIOD = 4e-9
+SCK_PERIOD = 2e-9
 LOAD_START = 20e-9
 
 # detector pulse
@@ -43,9 +43,13 @@ def cmim(width_um, length_um):
     return CAP_AREA * 1e-12 * width_um * length_um + CAP_PERIMETER * 2 * (width_um + length_um)
 
 
+WEIGHT_SETS = {"reference": ROOT / "weights" / "reference.txt",
+               "steep": ROOT / "weights" / "steep.txt"}
+
+
 def read_weights(path=None):
     """Signed weights of the 16 samples, as read from a weights file."""
-    path = pathlib.Path(path or ROOT / "weights" / "reference.txt")
+    path = pathlib.Path(path or WEIGHT_SETS["reference"])
     rows = []
     for line in path.read_text().splitlines():
         line = line.split("#")[0].strip()
@@ -145,35 +149,44 @@ PEAK_OFFSET = 3e-9
 
 
 def plan_frame(weights):
+    # Each mode's charge frame is the first one after a SPEED change, so any
+    # error of that frame enters its gain; the pedestal frame follows it.
     k = peak_sample(weights)
     return [
-        (20, 0.4e-12, (k, PEAK_OFFSET), "full scale"),
-        (20, 0.0, None, "pedestal 20"),
-        (20, 0.2e-12, (k, PEAK_OFFSET), "charge 20"),
+        (160, 0.4e-12, (k, PEAK_OFFSET), "charge 160"),
         (160, 0.0, None, "pedestal 160"),
-        (160, 0.2e-12, (k, PEAK_OFFSET), "charge 160"),
+        (20, 0.2e-12, (k, PEAK_OFFSET), "charge 20"),
+        (20, 0.0, None, "pedestal 20"),
     ]
+
+
+INL_STEPS = 4
 
 
 def plan_inl(weights):
     k = peak_sample(weights)
     plan = [(20, 0.0, None, "pedestal")]
-    for step in range(1, 9):
-        plan.append((20, 0.05e-12 * step, (k, PEAK_OFFSET), f"charge {step}"))
+    for step in range(1, INL_STEPS + 1):
+        plan.append((20, 0.4e-12 * step / INL_STEPS, (k, PEAK_OFFSET), f"charge {step}"))
     return plan
 
 
-WF_SWEEP = (-6e-9, -2e-9, 2e-9, 6e-9, 10e-9, 14e-9)
+# Charge centre after the window opens (the clamp opens with it), so the
+# whole pulse reaches the arrays and every sample counts it.
+ZERO_OFFSET = 5e-9
+# Charge centre before the sampling instant of the last sample ahead of the
+# WF peak, so that instant sees part of the pulse.
+BEFORE_OFFSET = -4e-9
 
 
 def plan_wf(weights):
     k = peak_sample(weights)
-    largest = int(np.argmax(np.abs(weights))) + 1
-    plan = [(20, 0.0, None, "pedestal"), (20, 0.2e-12, (k, PEAK_OFFSET), "peak")]
-    plan.append((20, 0.2e-12, (0, -30e-9), "before window"))
-    for offset in WF_SWEEP:
-        plan.append((20, 0.2e-12, (largest, offset), f"sample {largest} {offset * 1e9:+.0f} ns"))
-    return plan
+    return [
+        (20, 0.0, None, "pedestal"),
+        (20, 0.2e-12, (k, PEAK_OFFSET), "peak"),
+        (20, 0.2e-12, (0, ZERO_OFFSET), "zero"),
+        (20, 0.2e-12, (k, BEFORE_OFFSET), "before peak"),
+    ]
 
 
 def plan_wfsum(weights):
@@ -192,30 +205,40 @@ def plan_wake(weights):
         (20, 0.2e-12, (k, PEAK_OFFSET), "after wake"),
         (20, 0.0, None, "pedestal"),
         (20, 0.2e-12, (k, PEAK_OFFSET), "settled"),
-        (20, 0.0, None, "settled pedestal"),
     ]
 
 
-WAKE_EN = 0.7e-6
 WAKE_DELAY = 2e-6
-SUPPLY_EN_OFF = 1.0e-6
-SPEED_SWITCH_FRAME = 2
+SUPPLY_EN_OFF = 0.5e-6
 
 PLANS = {
     "frame": plan_frame,
     "inl": plan_inl,
     "wf": plan_wf,
+    "wf_steep": plan_wf,
     "wfsum": plan_wfsum,
     "supply": plan_supply,
     "wake": plan_wake,
 }
 
+# weight set of each bench
+BENCH_WEIGHTS = {"wf_steep": "steep"}
+
+
+def bench_weights(bench):
+    return read_weights(WEIGHT_SETS[BENCH_WEIGHTS.get(bench, "reference")])
+
+
+def wake_enable():
+    """EN rises once the serial load, made in power-down, is over."""
+    return clock_edge(load_end() + 20e-9)
+
 
 def frames_for(bench, weights=None):
-    weights = read_weights() if weights is None else weights
+    weights = bench_weights(bench) if weights is None else weights
     first = first_frame_start()
     if bench == "wake":
-        first = WAKE_EN + WAKE_DELAY
+        first = wake_enable() + WAKE_DELAY
     return schedule(first, PLANS[bench](weights))
 
 
@@ -273,32 +296,45 @@ def charge_source(frames):
     return [(t, f"{v:.6g}") for t, v in points]
 
 
+def speed_levels(frames):
+    """SPEED pin changes: each new mode is set half a frame ahead of its first
+    frame (or 20 ns ahead of the first frame), and the sequencer latches it at
+    that frame's start. The sequencer leaves reset in the 20 ns mode."""
+    changes, mode = [], 20
+    for index, frame in enumerate(frames):
+        if frame.mode != mode:
+            if index:
+                previous = frames[index - 1]
+                when = previous.start + 0.5 * (previous.end - previous.start)
+            else:
+                when = frame.start - 20e-9
+            changes.append((when, 1 if frame.mode == 160 else 0))
+            mode = frame.mode
+    return changes
+
+
 def stimulus(bench, weights=None):
-    weights = read_weights() if weights is None else weights
+    weights = bench_weights(bench) if weights is None else weights
+    weight_file = WEIGHT_SETS[BENCH_WEIGHTS.get(bench, "reference")].relative_to(ROOT)
     frames = frames_for(bench, weights)
     sck, sdi, sload = serial_load(weights)
     start = [(frames[0].start - 3e-9, 1), (frames[-1].start + 3e-9, 0)]
-    speed_changes = []
-    for index, frame in enumerate(frames):
-        if frame.mode == 160 and not speed_changes:
-            previous = frames[index - 1]
-            speed_changes.append((previous.start + 0.5 * (previous.end - previous.start), 1))
     enable, enabled = [], 1
     if bench == "wake":
-        enable, enabled = [(WAKE_EN, 1)], 0
+        enable, enabled = [(wake_enable(), 1)], 0
     if bench == "supply":
         enable = [(frames[-1].end + 20e-9, 0)]
     stop = frames[-1].end + 30e-9
     if bench == "supply":
         stop = frames[-1].end + 20e-9 + SUPPLY_EN_OFF
     lines = [
-        f"* {bench} stimulus, generated by benches/frames.py from weights/reference.txt; do not edit",
+        f"* {bench} stimulus, generated by benches/frames.py from {weight_file}; do not edit",
         f".param tstop={stop * 1e9:.3f}n",
         "vsck  sck_src  0 pwl(" + pwl(level_pwl(sck)) + ")",
         "vsdi  sdi_src  0 pwl(" + pwl(level_pwl(sdi)) + ")",
         "vsld  sload_src 0 pwl(" + pwl(level_pwl(sload)) + ")",
         "vstart start_src 0 pwl(" + pwl(level_pwl(start)) + ")",
-        "vspeed speed_src 0 pwl(" + pwl(level_pwl(speed_changes)) + ")",
+        "vspeed speed_src 0 pwl(" + pwl(level_pwl(speed_levels(frames))) + ")",
         "ven   en_src   0 pwl(" + pwl(level_pwl(enable, high="{vdd}", initial=enabled)) + ")",
         "iq    0 pad pwl(" + pwl(charge_source(frames)) + ")",
     ]

@@ -43,6 +43,15 @@ xcadn outn 0 cap_cmim w=25.8u l=25.8u
 
 xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channel
 
+* initial state
+* The sequencer outputs reach the analog only after the operating point, so
+* the point is found with the reset, clamp and integrator reset closed and
+* both CMFB phases on, as in idle. Without it x starts near ground, the CMFB
+* node floats, and the channel needs over 1 us to settle.
+.ic v(xch.rsco)={vddd} v(xch.rscob)=0 v(xch.clpo)={vddd} v(xch.clpob)=0
++   v(xch.rsio)={vddd} v(xch.rsiob)=0
++   v(xch.cmf1)={vddd} v(xch.cmf1b)=0 v(xch.cmf2)={vddd} v(xch.cmf2b)=0
+
 * solver
 * reltol 1e-3 halves the timepoints of a frame against 1e-4; the output
 * figures were compared at typ (see the design notes).

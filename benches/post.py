@@ -54,20 +54,56 @@ def outputs(table, bench_frames, vddd):
             for frame in bench_frames]
 
 
+def integrator_partials(table, frame, first, last=16):
+    """Integrator output op - on after transfers first..last of a frame. Each is
+    read in the next phase 1, before its sampling instant; the last transfer is
+    read in the hold."""
+    integrator = table["v(xch.op)"] - table["v(xch.on)"]
+    times = [frame.instant(sample + 1) - 3e-9 for sample in range(first, min(last, 15) + 1)]
+    if last == 16:
+        times.append(frame.hold + 8e-9)
+    return np.array([measure.window_mean(table["time"], integrator, t - 1e-9, t) for t in times])
+
+
+def instants(frame):
+    return [frame.instant(sample) for sample in range(1, 17)]
+
+
 def post_frame(table, weights, vddd):
     bench_frames = frames.frames_for("frame", weights)
-    values = dict(zip((f.label for f in bench_frames), outputs(table, bench_frames, vddd)))
+    by_label = {frame.label: frame for frame in bench_frames}
+    values = dict(zip(by_label, outputs(table, bench_frames, vddd)))
     gain = nominal_gain(weights)
+    charges = {160: 0.4e-12, 20: 0.2e-12}
     errors = {mode: measure.gain_error_pct(values[f"charge {mode}"], values[f"pedestal {mode}"],
-                                           0.2e-12, gain)
+                                           charges[mode], gain)
               for mode in (20, 160)}
+
+    # Each charge frame is the first after a SPEED change. Its integrator
+    # steps before the charge arrives must match the next frame's pedestal.
+    before = frames.peak_sample(weights) - 1
+    full_scale = 0.4e-12 * gain
+    change = {}
+    for mode in (20, 160):
+        first = integrator_partials(table, by_label[f"charge {mode}"], 1, before)
+        settled = integrator_partials(table, by_label[f"pedestal {mode}"], 1, before)
+        change[mode] = 100.0 * float(np.max(np.abs(first - settled))) / full_scale
+
+    slow = by_label["charge 160"]
+    window = (table["time"] >= slow.window) & (table["time"] <= slow.hold)
+    if window.sum() < 10:
+        raise measure.MeasureError("too few points in the 160 ns mode window")
     return {
         "gain_error_pct": measure.worst_abs(errors.values()),
         "gain_error_20_pct": errors[20],
         "gain_error_160_pct": errors[160],
+        "speed_change_pct": max(change.values()),
+        "speed_change_20_pct": change[20],
+        "speed_change_160_pct": change[160],
         "pedestal_20_mv": 1e3 * values["pedestal 20"],
         "pedestal_160_mv": 1e3 * values["pedestal 160"],
-        "full_scale_v": values["full scale"] - values["pedestal 20"],
+        "full_scale_v": values["charge 160"] - values["pedestal 160"],
+        "s_min_160_v": float(np.min(table["v(xch.s)"][window])),
     }
 
 
@@ -78,37 +114,48 @@ def post_inl(table, weights, vddd):
     return {"inl_pct": measure.inl_pct(charges, values, 0.4e-12)}
 
 
-def post_wf(table, weights, vddd):
-    bench_frames = frames.frames_for("wf", weights)
+def post_wf(table, weights, vddd, bench="wf"):
+    """WF error of every charge frame, at the output and at each of the 16
+    integrator partial sums, against targets from the programmed weights and
+    the nominal front end; the peak frame sets the scale."""
+    bench_frames = frames.frames_for(bench, weights)
     values = outputs(table, bench_frames, vddd)
-    pedestal = values[0]
-    peak_frame = bench_frames[1]
+    pedestal = bench_frames[0]
+    pedestal_partials = integrator_partials(table, pedestal, 1)
+    measured_out, target_out, measured_partials, target_partials = [], [], [], []
+    for frame, value in zip(bench_frames[1:], values[1:]):
+        targets = measure.partial_targets(weights, instants(frame), frame.inject, FRONT_END_TAU, 1)
+        measured_out.append(value - values[0])
+        target_out.append(targets[-1])
+        measured_partials.extend(integrator_partials(table, frame, 1) - pedestal_partials)
+        target_partials.extend(targets)
+    output_error = measure.wf_error_pct(measured_out, target_out, measured_out[0], target_out[0])
+    partial_error = measure.wf_error_pct(measured_partials, target_partials,
+                                         measured_partials[15], target_out[0])
+    return {"error_pct": max(output_error, partial_error),
+            "output_error_pct": output_error,
+            "partial_error_pct": partial_error}
 
-    def target(frame):
-        instants = [frame.instant(sample) for sample in range(1, 17)]
-        return measure.wf_target(weights, instants, frame.inject, FRONT_END_TAU)
 
-    measured = [value - pedestal for value in values[2:]]
-    targets = [target(frame) for frame in bench_frames[2:]]
-    return {"error_pct": measure.wf_error_pct(measured, targets, values[1] - pedestal,
-                                              target(peak_frame))}
+def post_wf_steep(table, weights, vddd):
+    return post_wf(table, weights, vddd, bench="wf_steep")
 
 
 def post_wfsum(table, weights, vddd):
-    pedestal_frame, charge_frame = frames.frames_for("wfsum", weights)
-    integrator = table["v(xch.op)"] - table["v(xch.on)"]
+    bench_frames = frames.frames_for("wfsum", weights)
+    pedestal_frame, charge_frame = bench_frames
     first = 2
+    plateaus = (integrator_partials(table, charge_frame, first)
+                - integrator_partials(table, pedestal_frame, first))
+    targets = measure.partial_targets(weights, instants(charge_frame), charge_frame.inject,
+                                      FRONT_END_TAU, first)
 
-    def partials(frame):
-        times = [frame.instant(sample + 1) - 3e-9 for sample in range(first, 16)]
-        times.append(frame.hold + 8e-9)
-        return np.array([measure.window_mean(table["time"], integrator, t - 1e-9, t)
-                         for t in times])
-
-    plateaus = partials(charge_frame) - partials(pedestal_frame)
-    instants = [charge_frame.instant(sample) for sample in range(1, 17)]
-    targets = measure.partial_targets(weights, instants, charge_frame.inject, FRONT_END_TAU, first)
-    return {"error_pct": measure.plateau_error_pct(plateaus, targets)}
+    # gain of the output against the nominal capacitor ratios, with the
+    # share that the nominal front end delivers
+    pedestal, charged = outputs(table, bench_frames, vddd)
+    unit_gain = nominal_gain(weights) / frames.weighting_function(weights)[frames.peak_sample(weights)]
+    gain = measure.gain_error_pct(charged, pedestal, charge_frame.charge, unit_gain * targets[-1])
+    return {"error_pct": measure.plateau_error_pct(plateaus, targets), "gain_error_pct": gain}
 
 
 def post_supply(table, weights, vddd):
@@ -126,19 +173,22 @@ def post_supply(table, weights, vddd):
 
 def post_wake(table, weights, vddd):
     bench_frames = frames.frames_for("wake", weights)
-    woken, pedestal, settled, settled_pedestal = outputs(table, bench_frames, vddd)
-    error = 100.0 * ((woken - settled_pedestal) / (settled - settled_pedestal) - 1.0)
-    return {"gain_error_pct": abs(error), "gain_error_signed_pct": error,
-            "pedestal_shift_mv": 1e3 * (pedestal - settled_pedestal)}
+    woken, pedestal, settled = outputs(table, bench_frames, vddd)
+    error = 100.0 * ((woken - pedestal) / (settled - pedestal) - 1.0)
+    return {"gain_error_pct": abs(error), "gain_error_signed_pct": error}
 
+
+OUTPUTS = ("v(outp)", "v(outn)", "v(valid)")
+INTEGRATOR = ("v(xch.op)", "v(xch.on)")
 
 POST = {
-    "frame": (post_frame, ("v(outp)", "v(outn)", "v(valid)")),
-    "inl": (post_inl, ("v(outp)", "v(outn)", "v(valid)")),
-    "wf": (post_wf, ("v(outp)", "v(outn)", "v(valid)")),
-    "wfsum": (post_wfsum, ("v(xch.op)", "v(xch.on)")),
+    "frame": (post_frame, OUTPUTS + INTEGRATOR + ("v(xch.s)",)),
+    "inl": (post_inl, OUTPUTS),
+    "wf": (post_wf, OUTPUTS + INTEGRATOR),
+    "wf_steep": (post_wf_steep, OUTPUTS + INTEGRATOR),
+    "wfsum": (post_wfsum, OUTPUTS + INTEGRATOR),
     "supply": (post_supply, ("i(vdda)", "i(vddd)")),
-    "wake": (post_wake, ("v(outp)", "v(outn)", "v(valid)")),
+    "wake": (post_wake, OUTPUTS),
 }
 
 
@@ -160,7 +210,7 @@ def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     function, columns = POST[bench]
     table = measure.read_wrdata(folder / f"{bench}.dat", columns)
-    figures = function(table, frames.read_weights(), supply_voltage())
+    figures = function(table, frames.bench_weights(bench), supply_voltage())
     figures["run_min"] = run_minutes(folder, bench)
     for name, value in figures.items():
         if not np.isfinite(value):

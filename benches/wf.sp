@@ -1,4 +1,4 @@
-wf bench: weighting function swept over injection time, 20 ns mode
+wf bench: weighting function swept over injection time, 20 ns mode, reference weights
 * ============================================================================
 * wf.sp    weighting function over injection time
 * ============================================================================
@@ -6,14 +6,14 @@ wf bench: weighting function swept over injection time, 20 ns mode
 .include benches/stim/wf.sp
 
 .tran 1n {tstop}
-.save v(outp) v(outn) v(valid)
+.save v(outp) v(outn) v(valid) v(xch.op) v(xch.on)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wf.dat v(outp) v(outn) v(valid)
+wrdata wf.dat v(outp) v(outn) v(valid) v(xch.op) v(xch.on)
 rusage cputime
 .endc
 .end

@@ -1,4 +1,4 @@
-wfsum bench: WF plateaus from the integrator partial sums
+wfsum bench: WF plateaus from the integrator partial sums, and the gain
 * ============================================================================
 * wfsum.sp    WF plateaus read as partial sums
 * ============================================================================
@@ -6,14 +6,14 @@ wfsum bench: WF plateaus from the integrator partial sums
 .include benches/stim/wfsum.sp
 
 .tran 1n {tstop}
-.save v(xch.op) v(xch.on)
+.save v(outp) v(outn) v(valid) v(xch.op) v(xch.on)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata wfsum.dat v(xch.op) v(xch.on)
+wrdata wfsum.dat v(outp) v(outn) v(valid) v(xch.op) v(xch.on)
 rusage cputime
 .endc
 .end

@@ -7,8 +7,9 @@ import pytest
 import frames
 
 
-def test_reference_weights_rules():
-    weights = frames.read_weights()
+@pytest.mark.parametrize("name", sorted(frames.WEIGHT_SETS))
+def test_weight_set_rules(name):
+    weights = frames.read_weights(frames.WEIGHT_SETS[name])
     assert weights.sum() == 0
     assert (weights > 0).any() and (weights < 0).any()
     codes = np.abs(weights)
@@ -45,6 +46,25 @@ def test_frame_timing_20_and_160():
     assert frame.end - frame.start == pytest.approx(44 * 10e-9)
     slow = frames.Frame(105e-9, 160)
     assert slow.instant(2) - slow.instant(1) == pytest.approx(160e-9)
+
+
+def test_steep_set_peaks_at_the_sign_change():
+    weights = frames.read_weights(frames.WEIGHT_SETS["steep"])
+    k = frames.peak_sample(weights)
+    assert weights[k - 1] < 0 < weights[k]
+    assert abs(weights[k - 1]) == abs(weights[k]) == np.abs(weights).max()
+
+
+def test_speed_levels_both_directions():
+    plan = [(20, 0.0, None, "a"), (160, 0.0, None, "b"), (160, 0.0, None, "c"), (20, 0.0, None, "d")]
+    bench_frames = frames.schedule(100e-9, plan)
+    changes = frames.speed_levels(bench_frames)
+    assert [level for _, level in changes] == [1, 0]
+    first, second = bench_frames[0], bench_frames[2]
+    assert changes[0][0] == pytest.approx(0.5 * (first.start + first.end))
+    assert changes[1][0] == pytest.approx(0.5 * (second.start + second.end))
+    slow_first = frames.schedule(100e-9, plan[1:])
+    assert frames.speed_levels(slow_first)[0] == (pytest.approx(slow_first[0].start - 20e-9), 1)
 
 
 def test_clock_edge():
