@@ -53,8 +53,9 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 +   v(xch.cmf1)={vddd} v(xch.cmf1b)=0 v(xch.cmf2)={vddd} v(xch.cmf2b)=0
 
 * solver
-* reltol 1e-3 halves the timepoints of a frame against 1e-4; the output
-* figures were compared at typ (see the design notes).
-.options method=gear reltol=1e-3
-* The d_cosim sequencer makes ngspice drop trtol to 1; 7 is its default.
+* The d_cosim sequencer makes ngspice drop trtol to 1, and 7 is its default.
+* With reltol 2e-3 a deck takes 2.4 times fewer timepoints than with trtol 1
+* and reltol 1e-3, and its figures stay within a tenth of their limits (the
+* design notes compare them).
+.options method=gear reltol=2e-3
 .options xtrtol=7
