@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata frame.dat v(outp) v(outn) v(valid) v(xch.op) v(xch.on) v(xch.s)
-rusage cputime
+rusage time
 .endc
 .end

@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata inl.dat v(outp) v(outn) v(valid)
-rusage cputime
+rusage time
 .endc
 .end

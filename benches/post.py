@@ -192,14 +192,17 @@ POST = {
 }
 
 
-def run_minutes(folder, bench):
-    """Minutes from the deck being written to the waveform file being closed:
-    the wall time of one single-threaded ngspice run."""
-    deck = folder / "run.sp"
-    data = folder / f"{bench}.dat"
-    if not deck.exists():
-        raise measure.MeasureError(f"no run.sp in {folder}")
-    return (data.stat().st_mtime - deck.stat().st_mtime) / 60.0
+def cpu_minutes(folder):
+    """CPU minutes of the ngspice run, from the analysis time that the deck's
+    rusage line writes into its log."""
+    log = folder / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"no run.log in {folder}")
+    found = re.findall(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log.read_text(errors="replace"),
+                       flags=re.M)
+    if not found:
+        raise measure.MeasureError(f"{log} gives no analysis time")
+    return float(found[-1]) / 60.0
 
 
 def main(argv):
@@ -211,7 +214,7 @@ def main(argv):
     function, columns = POST[bench]
     table = measure.read_wrdata(folder / f"{bench}.dat", columns)
     figures = function(table, frames.bench_weights(bench), supply_voltage())
-    figures["run_min"] = run_minutes(folder, bench)
+    figures["cpu_min"] = cpu_minutes(folder)
     for name, value in figures.items():
         if not np.isfinite(value):
             raise measure.MeasureError(f"{name} is not finite")

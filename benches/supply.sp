@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata supply.dat i(vdda) i(vddd)
-rusage cputime
+rusage time
 .endc
 .end

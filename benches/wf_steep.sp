@@ -14,6 +14,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata wf_steep.dat v(outp) v(outn) v(valid) v(xch.op) v(xch.on)
-rusage cputime
+rusage time
 .endc
 .end

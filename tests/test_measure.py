@@ -131,20 +131,17 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(tmp_path / "missing.dat", ("v(a)",))
 
 
-def test_run_minutes(tmp_path):
-    import os
+def test_cpu_minutes(tmp_path):
     import post
 
-    deck = tmp_path / "run.sp"
-    data = tmp_path / "frame.dat"
-    deck.write_text("deck\n")
-    data.write_text(" time v(a)\n 0 1\n")
-    os.utime(deck, (1000.0, 1000.0))
-    os.utime(data, (1000.0 + 90.0, 1000.0 + 90.0))
-    assert post.run_minutes(tmp_path, "frame") == pytest.approx(1.5)
-    deck.unlink()
+    log = tmp_path / "run.log"
     with pytest.raises(measure.MeasureError):
-        post.run_minutes(tmp_path, "frame")
+        post.cpu_minutes(tmp_path)
+    log.write_text("No. of Data Rows : 12\n")
+    with pytest.raises(measure.MeasureError):
+        post.cpu_minutes(tmp_path)
+    log.write_text("Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 90\n")
+    assert post.cpu_minutes(tmp_path) == pytest.approx(1.5)
 
 
 def test_nominal_capacitors_and_gain():

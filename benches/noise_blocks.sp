@@ -1,0 +1,72 @@
+noise_blocks: output noise of the sampling drivers and output buffers, estimates from .noise
+* ============================================================================
+* noise_blocks.sp    driver and buffer noise for the noise budget
+* ============================================================================
+
+.include cells/bias.spice
+.include cells/sdrv.spice
+.include cells/outbuf.spice
+
+* KLU returns wrong noise densities, so the deck asks for Sparse 1.3.
+.options sparse
+.option method=gear reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vdda    vdda   0      {vdd}
+ven     en     0      {vdd}
+xbias   en vcmi vocm vclamp ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda 0 bias
+vtcsa   ib_csa 0      0.4
+vtota   ib_ota 0      0.4
+
+* ----------------------------------------------------------------------------
+* Drivers, top-plate switches and arrays in phase 1
+* ----------------------------------------------------------------------------
+* Driver A follows node s, which Cc holds at the clamp level in the window;
+* a source stands in for it. Driver B buffers vclamp with its divider. The
+* top-plate switches get their boosted gate from a source, and one array of
+* 63 units stands on each top plate.
+vs      s      0      dc {3*vdd/8} ac 1
+xsda    s      out    ib_sda en vdda 0 sdrv
+xsdb    vclamp ref    ib_sdb en vdda 0 sdrv
+vboost  boost  0      {vdd+3*vdd/8}
+xswp    out    boost  tp     0  sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
+xswn    ref    boost  tn     0  sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
+ctp     tp     0      1.26p
+ctn     tn     0      1.26p
+cw_out  out    0      20f
+cw_ref  ref    0      20f
+
+* ----------------------------------------------------------------------------
+* Output buffers with the ADC sampling capacitors
+* ----------------------------------------------------------------------------
+vin     inb    0      dc {vdd/2} ac 1
+xbfp    inb    outb   ib_bfp en vdda 0 outbuf
+xbfn    inb    outc   ib_bfn en vdda 0 outbuf
+xcadp   outb   0      cap_cmim w=25.8u l=25.8u
+xcadn   outc   0      cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+noise v(tp) vs dec 40 1e3 1e10
+setplot noise1
+wrdata driver_a.dat onoise_spectrum
+
+noise v(tn) vs dec 40 1e3 1e10
+setplot noise3
+wrdata driver_b.dat onoise_spectrum
+
+noise v(outb) vin dec 40 1e3 1e10
+setplot noise5
+wrdata buffer.dat onoise_spectrum
+
+ac dec 10 1e5 1e7
+let gain_a = mag(v(tp))
+let gain_b = mag(v(outb))
+wrdata gains.dat gain_a gain_b
+.endc
+.end
