@@ -173,3 +173,68 @@ phase cph() and fails any margin outside 0 to 180 degrees. The margins of
 run ci-1221 are unchanged (66.9, 69.2 and 62.1 degrees at typ, slow_cold and
 fast_hot in single runs after the change), and the planted buffer fault still
 reads 39.6 degrees at typ and 45.6 degrees at slow_cold.
+
+4.3 Channel decks past the time budget
+--------------------------------------
+
+Run ci-1221 took 180 CPU minutes, and on a slower machine of the same kind the
+wf and inl decks ran past their 40-minute time-out. A profile of the wfsum
+deck at typ (ngspice's own accounting, 200 ns of the serial load) showed
+90 % of the time in the device evaluation of 461 PSP transistors, at 3.1
+Newton iterations and about 7 ms per timepoint. Each clock edge forces a
+breakpoint and about 16 timepoints, and the serial load at a 4 ns sck period
+cost about 11 timepoints per nanosecond against 6.5 in idle. A clock with
+smooth edges saved only 9 % of the points and was not kept. The decks were
+shortened as follows:
+
+* ``.options xtrtol=7`` restores the truncation tolerance that ngspice lowers
+  to 1 when XSPICE devices are present, and reltol goes from 1e-3 to 2e-3.
+* sck runs at a 2 ns period, so the weights are in after 252 ns.
+* The frames follow the load at once (section 4.4), and each deck holds only
+  the frames that its figures need.
+
+The solver settings were compared at typ on the new wf and inl decks, each
+run once with every setting. The figures moved by much less than a tenth of
+their limits, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - wf error (% of peak)
+     - inl (% of 0.4 pC)
+     - wf timepoints
+   * - trtol 1, reltol 1e-3 (ngspice default with XSPICE)
+     - 1.596
+     - 0.1228
+     - 35740
+   * - trtol 7, reltol 1e-3
+     - 1.539
+     - 0.1236
+     - 18842
+   * - trtol 7, reltol 2e-3 (kept)
+     - 1.536
+     - 0.1044
+     - 15172
+   * - trtol 7, reltol 1e-3, trapezoidal
+     - 1.425
+     - 0.1363
+     - 15324
+
+4.4 Operating point with the sequencer outputs low
+--------------------------------------------------
+
+With the weights loaded in 252 ns the first frame read a pedestal 3.9 mV off
+the settled ones, and its integrator steps showed 44 mV between out and ref
+where the settled frames show -9 mV. The d_cosim outputs are all low during
+the operating point, because the sequencer is evaluated only once the
+transient starts. The operating point therefore had the CSA reset, the clamp
+and the integrator reset open: x sat at 0.03 V, s at 0.82 V, and the CMFB
+node floated at 0.91 V, which put op and on at 0.04 V. The channel then took
+more than 1 us to settle, which the 500 ns serial load of run ci-1221 partly
+hid. The harness now sets the phase generator outputs of the reset, clamp
+and integrator reset and both CMFB phases to their idle levels with ``.ic``
+for the operating point only. x then starts at its rest level, s at ref and
+op and on near VOCM, and the first frame at 285 ns reads its pedestal within
+0.05 mV and its integrator steps within 0.7 mV of the next frame, about the
+spread between settled frames (debug decks of eight pedestal frames at typ).
