@@ -62,6 +62,13 @@ vdrop   xl     x      {xdrop}
 ls      s      vclamp 1e9
 rs      s      vclamp 1e12
 
+* Bias gates held through the window. These inductors have no resistor
+* beside them, because with one the transient stalled at its first step.
+lhsink  ib_csa     xcsa.ibh    1e9
+lhload  xcsa.vbp   xcsa.vbph   1e9
+lhcasc  xcsa.vbpc  xcsa.vbpch  1e9
+lhfold  xcsa.vref  xcsa.vrefh  1e9
+
 .control
 set num_threads=1
 set pmmin = 1000

@@ -46,26 +46,44 @@ xrref   vref  nb3   vss   rppd  w=0.5u l=33u b=0                                
 xnb3en  nb3   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
 
 * ----------------------------------------------------------------------------
+* Bias hold
+* ----------------------------------------------------------------------------
+* Each gate of the signal path is tied to its reference while rst is high and
+* held through the window, so reference noise is frozen within a frame and the
+* zero-sum weights cancel it.
+xhsn    ib    rst   ibh   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ sink gate
+xhsp    ib    rstb  ibh   vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ sink gate
+xhln    vbp   rst   vbph  vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ load gate
+xhlp    vbp   rstb  vbph  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ load gate
+xhcn    vbpc  rst   vbpch vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ cascode gate
+xhcp    vbpc  rstb  vbpch vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ cascode gate
+xhfn    vref  rst   vrefh vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fold level
+xhfp    vref  rstb  vrefh vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ fold level
+xchl    vdda  vbph  cap_cmim w=26u l=26u                                                           $ 1 pF
+xchc    vdda  vbpch cap_cmim w=26u l=26u                                                           $ 1 pF
+xchf    vrefh vss   cap_cmim w=26u l=26u                                                           $ 1 pF
+
+* ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
 * Fingers of the input device stay at 10 um because wider PMOS fingers show a
 * threshold step of more than 0.1 V in the kit models.
 xin     fold  in    vdda  vdda  sg13_lv_pmos w=360u l=0.5u ng=36 as=69.9p ad=69.9p ps=384u pd=384u  $ 200 uA, gm/Id 18, Vsg 0.36-0.46 V
-xsink   fold  ib    nsink vss   sg13_lv_nmos w=260u l=2u ng=26 as=50.9p ad=50.9p ps=280u pd=280u   $ 26 x ref, 260 uA
+xsink   fold  ibh   nsink vss   sg13_lv_nmos w=260u l=2u ng=26 as=50.9p ad=50.9p ps=280u pd=280u   $ 26 x ref, 260 uA
 xsinken nsink en    vss   vss   sg13_lv_nmos w=52u  l=0.13u ng=4 as=11.8p ad=11.8p ps=66.8u pd=66.8u  $ 15 mV drop
 xnc     x     vbnc  fold  vss   sg13_lv_nmos w=40u  l=1u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u       $ weak inversion, x down to 0.35 V
-xpc     x     vbpc  pa    vdda  sg13_lv_pmos w=64u  l=0.5u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u   $ Vsd,sat 0.15 V at fast_hot rest
-xpl     pa    vbp   vdda  vdda  sg13_lv_pmos w=64u  l=1u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u    $ 40 uA output branch
+xpc     x     vbpch pa    vdda  sg13_lv_pmos w=64u  l=0.5u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u   $ Vsd,sat 0.15 V at fast_hot rest
+xpl     pa    vbph  vdda  vdda  sg13_lv_pmos w=64u  l=1u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u    $ 40 uA output branch
 
 * ----------------------------------------------------------------------------
 * Gain boost of the nmos cascode
 * ----------------------------------------------------------------------------
 * The lv nmos output resistance stays near 10 kohm at 250 uA whatever the
 * length, so a small amplifier holds fold at vref and drives the cascode gate.
-xat     atail vbp   aen   vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
+xat     atail vbph  aen   vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
 xaen    aen   enb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cut in power-down
 xa1     vbnc  fold  atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
-xa2     amir  vref  atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
+xa2     amir  vrefh atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
 xa3     amir  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
 xa4     vbnc  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
 xcboost vbnc  vss   cap_cmim w=10u l=10u                                                          $ 150 fF, booster well above the loop crossover
