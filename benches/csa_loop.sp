@@ -68,6 +68,7 @@ lhsink  ib_csa     xcsa.ibh    1e9
 lhload  xcsa.vbp   xcsa.vbph   1e9
 lhcasc  xcsa.vbpc  xcsa.vbpch  1e9
 lhfold  xcsa.vref  xcsa.vrefh  1e9
+lhband  vdda       xcsa.band   1e9
 
 .control
 set num_threads=1

@@ -4,12 +4,12 @@
 *
 * Switch table (levels at typ / slow_cold / fast_hot, bias cell currents)
 *   switch  device         gate            passes                      Ron*C at slow_cold
-*   xrs     nmos 2u/0.13   x + 0.9 VDDA    in = x 0.78 / 0.62 / 0.96 V  680 ohm * 1.76 pF = 1.2 ns
+*   xrs     nmos 2u/0.13   x + 0.9 VDDA    in = x 0.83 / 0.65 / 1.02 V  680 ohm * 1.76 pF = 1.2 ns
 *   xcl     nmos 10u/0.13  clamp (VDDD)    vclamp 0.45 / 0.40 / 0.49 V  550 ohm * 6.6 pF  = 3.6 ns
-*   xsband  nmos 10u/0.13  spd (VDDD)      band plate 0 V               75 ohm * 6.6 pF   = 0.5 ns
-*   xtbn/p  tg 0.7u/0.13   spdb / spd      x 0.53-0.78 / 0.37-0.62 /    59 kohm * 6.6 pF  = 0.4 us
-*                                            0.71-0.96 V
-* xtbn/p only hold the band plate at x, so no signal charge passes them.
+*   xsbnd   pmos 20u/0.13  spdb (VDDD)     band plate at VDDA           90 ohm * 6 pF     = 0.5 ns
+*   xsbrs   pmos 2u/0.13   rstb (VDDD)     band plate at VDDA           not a signal switch
+*   xh*     tg 0.5u/0.13   rst / rstb      ib 0.30, vbp 0.73, vbpc 0.55, not signal switches, they
+*                                          vref 0.21 V at typ           only carry the droop
 * xrs also carries the wake-up current from a pad at VDDA + 0.5 V.
 
 .subckt csa in x s rst rstb clamp clampb spd spdb vclamp ib en vdda vss
@@ -35,14 +35,14 @@ xpb     vbp   vbp   vdda  vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p 
 xpu1    vbp   en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-up only
 
 * pmos cascode gate
-xnb2    vbpc  ib    nb2   vss   sg13_lv_nmos w=10u  l=2u    as=3.4p  ad=3.4p  ps=20.7u pd=20.7u  $ 10 uA
+xnb2    vbpc  ib    nb2   vss   sg13_lv_nmos w=5u   l=2u    as=1.7p  ad=1.7p  ps=10.7u pd=10.7u  $ 5 uA, its noise is held
 xnb2en  nb2   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
-xpcb    vbpc  vbpc  vdda  vdda  sg13_lv_pmos w=6u   l=2u    as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ weak diode, 0.2 V across the load
+xpcb    vbpc  vbpc  vdda  vdda  sg13_lv_pmos w=3u   l=2u    as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ weak diode, 0.2 V across the load
 xpu2    vbpc  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-up only
 
 * fold level reference
-xpm     vref  vbp   vdda  vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
-xrref   vref  nb3   vss   rppd  w=0.5u l=33u b=0                                                   $ 17 kohm, fold near 0.2 V
+xpm     vref  vbp   vdda  vdda  sg13_lv_pmos w=8u   l=1u    as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 5 uA, its noise is held
+xrref   vref  nb3   vss   rppd  w=0.5u l=66u b=0                                                   $ 34 kohm, fold near 0.2 V
 xnb3en  nb3   en    vss   vss   sg13_lv_nmos w=4u   l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 5 mV drop
 
 * ----------------------------------------------------------------------------
@@ -68,25 +68,27 @@ xchf    vrefh vss   cap_cmim w=26u l=26u                                        
 * ----------------------------------------------------------------------------
 * Fingers of the input device stay at 10 um because wider PMOS fingers show a
 * threshold step of more than 0.1 V in the kit models.
-xin     fold  in    vdda  vdda  sg13_lv_pmos w=360u l=0.5u ng=36 as=69.9p ad=69.9p ps=384u pd=384u  $ 200 uA, gm/Id 18, Vsg 0.36-0.46 V
-xsink   fold  ibh   nsink vss   sg13_lv_nmos w=260u l=2u ng=26 as=50.9p ad=50.9p ps=280u pd=280u   $ 26 x ref, 260 uA
+xin     fold  in    vdda  vdda  sg13_lv_pmos w=1080u l=0.5u ng=108 as=209.7p ad=209.7p ps=1152u pd=1152u  $ 230 uA, gm/Id 23, 2.3 pF of gate
+xsink   fold  ibh   nsink vss   sg13_lv_nmos w=280u l=2u ng=28 as=54.8p ad=54.8p ps=302u pd=302u   $ 28 x ref, 260 uA at typ
 xsinken nsink en    vss   vss   sg13_lv_nmos w=52u  l=0.13u ng=4 as=11.8p ad=11.8p ps=66.8u pd=66.8u  $ 15 mV drop
 xnc     x     vbnc  fold  vss   sg13_lv_nmos w=40u  l=1u ng=4 as=9.1p ad=9.1p ps=51.8u pd=51.8u       $ weak inversion, x down to 0.35 V
 xpc     x     vbpch pa    vdda  sg13_lv_pmos w=64u  l=0.5u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u   $ Vsd,sat 0.15 V at fast_hot rest
-xpl     pa    vbph  vdda  vdda  sg13_lv_pmos w=64u  l=1u ng=8 as=13.4p ad=13.4p ps=75.3u pd=75.3u    $ 40 uA output branch
+xpl     pa    vbph  vdda  vdda  sg13_lv_pmos w=48u  l=1u ng=6 as=10.2p ad=10.2p ps=56.5u pd=56.5u    $ 33 uA output branch
 
 * ----------------------------------------------------------------------------
 * Gain boost of the nmos cascode
 * ----------------------------------------------------------------------------
 * The lv nmos output resistance stays near 10 kohm at 250 uA whatever the
 * length, so a small amplifier holds fold at vref and drives the cascode gate.
-xat     atail vbph  aen   vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ 10 uA
+* Its noise moves fold and reaches x through the fold admittance, so its input
+* gates on fold stay small and its output carries a large capacitor.
+xat     atail vbph  aen   vdda  sg13_lv_pmos w=32u  l=1u ng=4 as=8.5p ad=8.5p ps=50u pd=50u      $ 20 uA
 xaen    aen   enb   vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ cut in power-down
-xa1     vbnc  fold  atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
-xa2     amir  vrefh atail vdda  sg13_lv_pmos w=4u   l=0.5u  as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ pmos input at 0.2 V
-xa3     amir  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
-xa4     vbnc  amir  vss   vss   sg13_lv_nmos w=2u   l=1u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ mirror load
-xcboost vbnc  vss   cap_cmim w=10u l=10u                                                          $ 150 fF, booster well above the loop crossover
+xa1     vbnc  fold  atail vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ pmos input at 0.2 V, small gate on fold
+xa2     amir  vrefh atail vdda  sg13_lv_pmos w=16u  l=1u ng=2 as=4.24p ad=4.24p ps=25.1u pd=25.1u  $ matches xa1
+xa3     amir  amir  vss   vss   sg13_lv_nmos w=2u   l=4u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long mirror, low gm
+xa4     vbnc  amir  vss   vss   sg13_lv_nmos w=2u   l=4u    as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ long mirror, low gm
+xcboost vbnc  vss   cap_cmim w=20u l=20u                                                          $ 600 fF, limits booster noise near the crossover
 xaoff   vbnc  enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ pull-down only
 
 * ----------------------------------------------------------------------------
@@ -119,16 +121,13 @@ xbg2    gmid  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps
 xcc     s     x     cap_cmim w=89.4u  l=89.4u                                                      $ 12 pF, 0.6 % loss into node s and its driver
 xcl     s     clamp vclamp vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.5p  ad=2.5p  ps=15.4u pd=15.4u   $ Ron*Cc 3.6 ns at slow_cold, little load on s
 
-* While spd is low the band plate is tied to x, so the capacitor carries no
-* charge and adds no load. A floating plate is pushed below vss when x falls
-* from VDDA at wake, and the subthreshold current of xsband then slows the
-* first frames by several percent. After spd falls the plate takes about
-* 2 us to reach x, so the mode is best changed during reset. Closed-loop time
-* constant about 6.5 ns with the plate tied, 30 ns with it grounded (typ).
+* The band plate sits at VDDA whenever spd or rst is high, so the capacitor
+* holds VDDA - x at every frame start in both modes and a SPEED change moves
+* no charge. In the 20 ns mode window the plate floats and follows x, which
+* keeps it between VDDA - 0.45 V and VDDA, away from any junction.
 xcband  x     band  cap_cmim w=63u l=63u                                                           $ 6 pF
-xsband  band  spd   vss   vss   sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u  $ Ron*C 0.5 ns
-xtbn    band  spdb  x     vss   sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u  $ DC only, little junction on x
-xtbp    band  spd   x     vdda  sg13_lv_pmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u  $ x near VDDA at wake
+xsbnd   band  spdb  vdda  vdda  sg13_lv_pmos w=20u  l=0.13u ng=2 as=5.3p ad=5.3p ps=30.7u pd=30.7u  $ Ron*C 0.5 ns
+xsbrs   band  rstb  vdda  vdda  sg13_lv_pmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ restores the plate in reset
 
 cw_x    x     vss   10f                                                                            $ wire load
 cw_s    s     vss   10f                                                                            $ wire load
