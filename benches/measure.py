@@ -69,22 +69,31 @@ def inl_pct(charges, outputs, full_scale):
     return 100.0 * np.max(np.abs(deviation)) / abs(slope * full_scale)
 
 
-def front_end_step(delay, tau):
+def second_order_step(age, tau, damping):
+    """Step response of two poles of natural time constant tau (1/w0) and a
+    damping ratio; a ratio of 1 gives two equal real poles."""
+    age = np.clip(age, 0.0, None)
+    if damping >= 1.0:
+        return 1.0 - (1.0 + age / tau) * np.exp(-age / tau)
+    ringing = np.sqrt(1.0 - damping ** 2) / tau
+    return 1.0 - np.exp(-damping * age / tau) * (
+        np.cos(ringing * age) + damping / np.sqrt(1.0 - damping ** 2) * np.sin(ringing * age))
+
+
+def front_end_step(delay, tau, damping=1.0):
     """Share of a 5 ns triangular charge pulse, centred at 0, that the front end
-    has delivered at a time delay after the centre. The front end is taken as
-    two equal real poles of time constant tau."""
+    has delivered at a time delay after the centre."""
     grid = np.linspace(-PULSE_WIDTH / 2, PULSE_WIDTH / 2, 401)
     pulse = 1.0 - np.abs(grid) / (PULSE_WIDTH / 2)
     pulse /= np.trapezoid(pulse, grid)
-    age = np.clip(delay - grid, 0.0, None)
-    response = 1.0 - (1.0 + age / tau) * np.exp(-age / tau)
+    response = second_order_step(delay - grid, tau, damping)
     return float(np.trapezoid(pulse * response, grid))
 
 
-def wf_target(weights, instants, inject, tau):
+def wf_target(weights, instants, inject, tau, damping=1.0):
     """Weighting function at an injection time: each sample's weight times the share
     of the charge that has reached the sampling chain at its instant."""
-    return sum(w * front_end_step(t - inject, tau) for w, t in zip(weights, instants))
+    return sum(w * front_end_step(t - inject, tau, damping) for w, t in zip(weights, instants))
 
 
 def wf_error_pct(measured, targets, peak_measured, peak_target):
@@ -110,10 +119,10 @@ def plateau_error_pct(partials, targets):
     return 100.0 * float(np.max(np.abs(partials - scale * targets)) / abs(partials[peak]))
 
 
-def partial_targets(weights, instants, inject, tau, first):
+def partial_targets(weights, instants, inject, tau, first, damping=1.0):
     """Running sums, from sample `first` on, of each weight times the share of
     the charge that the front end has delivered at its sampling instant."""
-    shares = [w * front_end_step(t - inject, tau) for w, t in zip(weights, instants)]
+    shares = [w * front_end_step(t - inject, tau, damping) for w, t in zip(weights, instants)]
     return np.cumsum(shares)[first - 1:]
 
 

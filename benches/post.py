@@ -18,9 +18,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import frames  # noqa: E402
 import measure  # noqa: E402
 
-# Nominal front end: two real poles of 4.35 ns, fitted within 3 % of the step
-# to the x response of a typ frame run; one curve for every corner.
-FRONT_END_TAU = 4.35e-9
+# Nominal front end: two poles of 5.49 ns natural time constant and 0.684
+# damping, fitted within 3.3 % of the step to the shares that a wf_steep run
+# at typ delivered at its sampling instants; one curve for every corner.
+FRONT_END_TAU = 5.49e-9
+FRONT_END_DAMPING = 0.684
 
 
 def cap_size(cell, instance):
@@ -124,7 +126,8 @@ def post_wf(table, weights, vddd, bench="wf"):
     pedestal_partials = integrator_partials(table, pedestal, 1)
     measured_out, target_out, measured_partials, target_partials = [], [], [], []
     for frame, value in zip(bench_frames[1:], values[1:]):
-        targets = measure.partial_targets(weights, instants(frame), frame.inject, FRONT_END_TAU, 1)
+        targets = measure.partial_targets(weights, instants(frame), frame.inject, FRONT_END_TAU, 1,
+                                           FRONT_END_DAMPING)
         measured_out.append(value - values[0])
         target_out.append(targets[-1])
         measured_partials.extend(integrator_partials(table, frame, 1) - pedestal_partials)
@@ -148,7 +151,7 @@ def post_wfsum(table, weights, vddd):
     plateaus = (integrator_partials(table, charge_frame, first)
                 - integrator_partials(table, pedestal_frame, first))
     targets = measure.partial_targets(weights, instants(charge_frame), charge_frame.inject,
-                                      FRONT_END_TAU, first)
+                                      FRONT_END_TAU, first, FRONT_END_DAMPING)
 
     # gain of the output against the nominal capacitor ratios, with the
     # share that the nominal front end delivers

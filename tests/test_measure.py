@@ -61,6 +61,20 @@ def test_wf_error_normalised_to_peak():
         measure.wf_error_pct([1.0], [1.0], 0.0, 1.0)
 
 
+def test_second_order_step_known_answers():
+    tau = 5e-9
+    # two equal real poles, then an underdamped pair at one natural time constant
+    assert measure.second_order_step(np.array([tau]), tau, 1.0)[0] == pytest.approx(1 - 2 / np.e)
+    zeta = 0.5
+    ringing = np.sqrt(1 - zeta ** 2)
+    expected = 1 - np.exp(-zeta) * (np.cos(ringing) + zeta / ringing * np.sin(ringing))
+    assert measure.second_order_step(np.array([tau]), tau, zeta)[0] == pytest.approx(expected)
+    # overshoot of a damping of 0.5 is 16.3 %
+    ages = np.linspace(0, 10 * tau, 4001)
+    assert measure.second_order_step(ages, tau, zeta).max() == pytest.approx(1.163, abs=2e-3)
+    assert measure.second_order_step(np.array([-tau]), tau, zeta)[0] == 0.0
+
+
 def test_wf_target_of_step_weights():
     weights = [10] + [0] * 15
     instants = [100e-9] + [200e-9 + 20e-9 * k for k in range(15)]

@@ -12,7 +12,8 @@ VDDD = 1.2
 SCALE = 1.0e-3          # volts per weight unit for a 0.2 pC charge
 
 
-def synthetic(bench, weights, pedestal=None, tau=post.FRONT_END_TAU, extra=None):
+def synthetic(bench, weights, pedestal=None, tau=post.FRONT_END_TAU, extra=None,
+              damping=post.FRONT_END_DAMPING):
     """Waveforms of an ideal channel: the integrator holds each partial sum of
     weight times delivered share from its transfer on, the outputs copy the
     last one in the hold, and VALID marks the hold."""
@@ -27,7 +28,7 @@ def synthetic(bench, weights, pedestal=None, tau=post.FRONT_END_TAU, extra=None)
         if frame.charge:
             instants = [frame.instant(sample) for sample in range(1, 17)]
             partials = partials + (SCALE * frame.charge / 0.2e-12
-                                   * measure.partial_targets(weights, instants, frame.inject, tau, 1))
+                                   * measure.partial_targets(weights, instants, frame.inject, tau, 1, damping))
         if extra:
             partials = partials + extra.get(index, 0.0)
         for sample in range(1, 17):
