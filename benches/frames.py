@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CLOCK_PERIOD = 10e-9
 CLOCK_DELAY = 5e-9
 REFRESH_CYCLES = 1
-RESET_CYCLES = 6
+RESET_CYCLES = {20: 6, 160: 24}
 RELEASE_CYCLES = 1
 HOLD_CYCLES = 4
 IDLE_CYCLES = 1
@@ -71,7 +71,7 @@ def weighting_function(weights):
 
 
 def frame_cycles(mode):
-    return REFRESH_CYCLES + RESET_CYCLES + RELEASE_CYCLES + 2 * SAMPLES * STEPS[mode] + HOLD_CYCLES
+    return REFRESH_CYCLES + RESET_CYCLES[mode] + RELEASE_CYCLES + 2 * SAMPLES * STEPS[mode] + HOLD_CYCLES
 
 
 class Frame:
@@ -86,7 +86,7 @@ class Frame:
 
     @property
     def window(self):
-        return self.start + (REFRESH_CYCLES + RESET_CYCLES + RELEASE_CYCLES) * CLOCK_PERIOD
+        return self.start + (REFRESH_CYCLES + RESET_CYCLES[self.mode] + RELEASE_CYCLES) * CLOCK_PERIOD
 
     def instant(self, sample):
         """Sampling instant of sample 1..16, just after the end of its phase 1."""

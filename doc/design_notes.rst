@@ -127,6 +127,70 @@ run ci-1221 except the INL at slow_cold, which is pending.
   small changes to the CSA netlist in the hands of two designers; it runs at
   every corner as committed.
 
+2.6 Bias noise of the CSA
+-------------------------
+
+The CSA mirrored a 10 uA reference 26:1 into its sink, and its load, cascode
+and fold-level gates were mirrored too. A ``.noise`` run of the CSA in its
+window state, integrated through the reference weights, gave 9302 e rms in
+the 20 ns mode at typ (csa_noise bench on the first-cut netlist). Every bias
+gate of the CSA is now tied to its reference through a small transmission
+gate while rst is high and held on a capacitor (1 pF on the load, cascode and
+fold-level gates) through the window. A bias noise that is frozen for a frame
+is an offset that the zero-sum weights cancel. With the bias held, the
+cascode and fold-level references run at 5 uA. The input device is three
+times wider (1080 um, 230 uA, 5.35 mS), and the output branch carries 33 uA.
+The CSA then reads 1371, 1319 and 1437 e at typ, slow_cold and fast_hot
+(csa_noise through ``signoff sim``). The held gates droop by leakage through
+a 160 ns mode window and move x by 3.4 mV at typ and 8.6 mV at fast_hot,
+which repeats within 0.07 mV from frame to frame and so stays in the
+pedestal.
+
+2.7 Noise of the gain-boost amplifier
+-------------------------------------
+
+With the bias held, the ``.noise`` run showed the four devices of the
+amplifier that holds the fold node adding about 1180 e at typ, as much as the
+input device. Their noise moves the fold node, and the low output resistance
+of the sink (7 kohm) with the fold capacitance turns it into current at x.
+The amplifier now runs from a 20 uA tail with 16/1 um inputs, 2/4 um mirror
+devices and 600 fF on its output. Larger input gates on the fold node made
+the noise worse, and a larger output capacitor helped both the noise and the
+CSA margin (64 degrees at every corner).
+
+2.8 Band-limit capacitor at a SPEED change
+------------------------------------------
+
+The first 160 ns mode frame after SPEED rose read a pedestal 26.6 mV off the
+next one at slow_cold, because the 6 pF band-limit capacitor, tied to x while
+spd was low, had to charge to x once it was grounded. Its plate now sits at
+VDDA while spd is high and during every reset, and floats with x in the 20 ns
+mode window, so the capacitor always holds the rest level of x and a SPEED
+change moves no charge. In a CSA deck the first frame after a change in
+either direction then differs from a settled frame by at most 0.28 mV at s
+(slow_cold), against 373 mV before.
+
+2.9 Slow reset after a full-scale 160 ns mode frame
+---------------------------------------------------
+
+In the first frame bench with the quieter CSA, the frame after a 0.4 pC frame
+in the 160 ns mode carried the whole charge again (s at 0.19 V through the
+next window at typ). With the plate at VDDA, the band-limit capacitor must
+take 1.5 pC when x returns by 0.25 V, and the 33 uA output branch of the CSA
+slews the 26 pF of x, pad and capacitor for about 50 ns at typ and 75 ns at
+slow_cold. The pad was still 14 mV high when the 60 ns reset ended (debug run
+of the frame deck at typ), so the loop took the rest of the charge through Cf
+once the reset opened. In the 20 ns mode the floating plate follows x and
+helps the reset instead. The sequencer now holds the reset for 24 cycles in
+the 160 ns mode and closes the clamp after 16 of them.
+
+2.10 Hierarchical names in a CSA bench
+--------------------------------------
+
+An inductor of the first csa_noise deck was tied to ``xcsa.ib``, a port of the
+cell, so ngspice made a new node of that name and the operating point went
+wrong without a message. Bench nodes now reach ports by their outside names.
+
 3 Measurements
 ==============
 

@@ -6,6 +6,8 @@
 module sequencer #(
     parameter int RESET_CYCLES   = 6,
     parameter int CLAMP_DELAY    = 2,
+    parameter int RESET_SLOW     = 24,
+    parameter int CLAMP_SLOW     = 16,
     parameter int HOLD_CYCLES    = 4,
     parameter int REFRESH_PERIOD = 32,
     parameter int SAMPLES        = 16
@@ -90,6 +92,11 @@ module sequencer #(
     // phase and sample counters
     wire [2:0] last_step = speed_q ? 3'd7 : 3'd0;
 
+    // In the 160 ns mode the band-limit capacitor sits on x, and the CSA
+    // needs longer to pull x back after a full-scale frame.
+    wire [7:0] reset_last  = speed_q ? 8'(RESET_SLOW - 1) : 8'(RESET_CYCLES - 1);
+    wire [7:0] clamp_delay = speed_q ? 8'(CLAMP_SLOW) : 8'(CLAMP_DELAY);
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state         <= IDLE;
@@ -114,7 +121,7 @@ module sequencer #(
                     count <= '0;
                 end
                 RESET:
-                    if (count == RESET_CYCLES - 1) begin
+                    if (count == reset_last) begin
                         state <= RELEASE;
                     end else begin
                         count <= count + 8'd1;
@@ -169,7 +176,7 @@ module sequencer #(
     // only the drift of one frame into the clamp level.
     assign clamp   = !boost_off && (state == RELEASE
                                     || (state == IDLE && refresh_count >= CLAMP_DELAY)
-                                    || (state == RESET && count >= CLAMP_DELAY));
+                                    || (state == RESET && count >= clamp_delay));
     assign rst_int = !boost_off && (state == IDLE || state == RESET || state == RELEASE);
 
 endmodule

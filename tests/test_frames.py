@@ -46,6 +46,7 @@ def test_frame_timing_20_and_160():
     assert frame.end - frame.start == pytest.approx(44 * 10e-9)
     slow = frames.Frame(105e-9, 160)
     assert slow.instant(2) - slow.instant(1) == pytest.approx(160e-9)
+    assert slow.window - slow.start == pytest.approx(26 * 10e-9)
 
 
 def test_steep_set_peaks_at_the_sign_change():
