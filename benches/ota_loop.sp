@@ -5,11 +5,15 @@ ota_loop: integrator OTA differential and common-mode loop margins
 * The integrator sits in phase 2 with every bit of the code on the OTA inputs.
 * Both arrays, both CF, the CMFB and the two output buffers load the OTA as in
 * the core. The CMFB is held in its share phase (cmf2), so its hold and sense
-* capacitors form the continuous model of the CM loop.
+* capacitors form the continuous model of the CM loop. The loop gain is read
+* again with op and on held 0.25 V either side of VOCM (vfs), the full-scale
+* levels at which the output branches have the least headroom.
 *
 * Loops are broken by Middlebrook double injection at the OTA gates (DM) and
 * at cmc (CM). Inductors of 1 GH hold the operating point at DC only. The
-* step test lowers them to 1 mH, because 1 GH stalls its first time step.
+* step test lowers them to 10 mH, because larger values stall its first time
+* step at fast_hot. At 1 mH they ring with CF within the 30 ns run, and 10 mH
+* still adds about 0.1 % to the residual at 9 ns.
 
 .include cells/ota.spice
 .include cells/cmfb.spice
@@ -18,7 +22,7 @@ ota_loop: integrator OTA differential and common-mode loop margins
 .include cells/outbuf.spice
 
 .param code_a0=1 code_a1=1 code_a2=1 code_a3=1 code_a4=1 code_a5=1
-.param dmv=0 dmi=0 cmv=0 cmi=0 stp=0 lh=1g
+.param dmv=0 dmi=0 cmv=0 cmi=0 stp=0 lh=1g vfs=0
 .option method=gear reltol=1e-4
 
 * ----------------------------------------------------------------------------
@@ -63,9 +67,10 @@ vc5    cm5 0 {vddd*(1-code_a5)}
 * ----------------------------------------------------------------------------
 * DC-only paths
 * ----------------------------------------------------------------------------
-* The OTA inputs follow their outputs shifted by VCMI - VOCM, as after reset.
-eholdp hp 0 value={v(op) + v(vcmi) - v(vocm)}
-eholdn hn 0 value={v(on) + v(vcmi) - v(vocm)}
+* The OTA inputs follow their outputs shifted by VCMI - VOCM, as after reset,
+* and by vfs, which sets op - on.
+eholdp hp 0 value={v(op) + v(vcmi) - v(vocm) - vfs/2}
+eholdn hn 0 value={v(on) + v(vcmi) - v(vocm) + vfs/2}
 lholdp hp fp {lh}
 lholdn hn fn {lh}
 * The CMFB node takes the level that the refresh would leave on it.
@@ -181,21 +186,80 @@ else
   quit 1
 end
 
-* small-step cross-check, 2 mV differential at the OTA gates, code 63
+* loop gain at full scale, code 63, op and on held 0.25 V either side of VOCM
+* (plots ac7, ac8 with op low, ac9, ac10 with op high)
 alterparam cmi=0
-alterparam stp=1m
-alterparam lh=1m
+alterparam vfs=-0.5
 reset
-tran 5p 12n
+op
+let vheld = v(op) - v(on)
+if abs(vheld + 0.5) > 0.01
+  echo "ota_loop: full-scale level not held, op - on = $&vheld V"
+  quit 1
+end
+alterparam dmv=1
+reset
+ac lin 1 1e3 1e3
+let tv = -(v(fp)-v(fn))/(v(gp)-v(gn))
+alterparam dmv=0
+alterparam dmi=1
+reset
+ac lin 1 1e3 1e3
+let ti = ((i(vprp)-i(vprn))/2)/(1-(i(vprp)-i(vprn))/2)
+let t = (ac7.tv*ti - 1)/(ac7.tv + ti + 2)
+let gfsn = real(db(t))
+
+alterparam dmi=0
+alterparam vfs=0.5
+reset
+op
+let vheld = v(op) - v(on)
+if abs(vheld - 0.5) > 0.01
+  echo "ota_loop: full-scale level not held, op - on = $&vheld V"
+  quit 1
+end
+alterparam dmv=1
+reset
+ac lin 1 1e3 1e3
+let tv = -(v(fp)-v(fn))/(v(gp)-v(gn))
+alterparam dmv=0
+alterparam dmi=1
+reset
+ac lin 1 1e3 1e3
+let ti = ((i(vprp)-i(vprn))/2)/(1-(i(vprp)-i(vprn))/2)
+let t = (ac9.tv*ti - 1)/(ac9.tv + ti + 2)
+let gfsp = real(db(t))
+let gfsn = ac8.gfsn
+echo "loop_gain_fs_neg_db = $&gfsn"
+echo "loop_gain_fs_pos_db = $&gfsp"
+let gfs = gfsp
+if gfsn < gfs
+  let gfs = gfsn
+end
+echo "loop_gain_fs_db = $&gfs"
+alterparam dmi=0
+alterparam vfs=0
+
+* small-step cross-check, 2 mV differential at the OTA gates, code 63
+alterparam stp=1m
+alterparam lh=10m
+reset
+tran 5p 30n
 let vd = v(op)-v(on)
 meas tran vd0 find vd at=0.9n
-meas tran vdpk min vd from=1n to=12n
-meas tran vdend find vd at=11.5n
+meas tran vdpk min vd from=1n to=30n
+meas tran vd9 find vd at=10n
+meas tran vdend find vd at=29.5n
 let dfin = vdend - vd0
 let dpk = vdpk - vd0
 if (abs(dfin) > 1e-6)
   let ovs = 100*(dpk/dfin - 1)
+  let res9 = 100*abs((vd9 - vdend)/dfin)
   echo "overshoot_pct = $&ovs"
+  echo "settle_9ns_pct = $&res9"
+else
+  echo "ota_loop: no step response"
+  quit 1
 end
 rusage cputime
 .endc

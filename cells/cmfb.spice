@@ -6,20 +6,24 @@
 *
 * Switch table (transmission gates, refresh need not settle in one phase)
 *   switch        control      passes            levels slow_cold/typ/fast_hot (V)   Ron*C slow_cold
-*   ref_vocm      cmf1         sense top to vocm    0.54 / 0.60 / 0.66                195 kohm x 22 fF = 4.3 ns
-*   ref_bias      cmf1         sense bottom to vbp  0.56 / 0.74 / 0.93                190 kohm x 22 fF = 4.2 ns
-*   out           cmf2         sense top to op, on  0.29-0.79 / 0.35-0.85 / 0.41-0.91 6.7 to 195 kohm x 22 fF = 4.3 ns worst
-*   ctrl          cmf2         sense bottom to cmc  0.56 / 0.74 / 0.93                190 kohm x 22 fF = 4.2 ns
+*   ref_vocm      cmf1         sense top to vocm    0.54 / 0.60 / 0.66                195 kohm x 77 fF = 15 ns
+*   ref_bias      cmf1         sense bottom to vbp  0.56 / 0.74 / 0.93                190 kohm x 77 fF = 15 ns
+*   out           cmf2         sense top to op, on  0.29-0.79 / 0.35-0.85 / 0.41-0.91 6.7 to 195 kohm x 77 fF = 15 ns worst
+*   ctrl          cmf2         sense bottom to cmc  0.56 / 0.74 / 0.93                190 kohm x 77 fF = 15 ns
+* The hold capacitors set the speed of the continuous CM loop, because they
+* divide against the 300 fF gate load of cmc. With 38 fF the CM took 30 ns to
+* recover from the step that each transfer leaves, so the buffers were still
+* following it through the hold.
 
 .subckt cmfb op on vocm vbp cmc cmf1 cmf1b cmf2 cmf2b vdda vss
 
 * hold capacitors
-xch_p    op    cmc   cap_cmim w=5u l=5u                                                                   $ 38 fF
-xch_n    on    cmc   cap_cmim w=5u l=5u                                                                   $ 38 fF
+xch_p    op    cmc   cap_cmim w=10u l=10u                                                                 $ 152 fF, half the gate load of cmc
+xch_n    on    cmc   cap_cmim w=10u l=10u                                                                 $ 152 fF, half the gate load of cmc
 
 * sense capacitors
-xcs_p    sp    sbp   cap_cmim w=3.6u l=3.6u                                                               $ 20 fF, half the hold
-xcs_n    sn    sbn   cap_cmim w=3.6u l=3.6u                                                               $ 20 fF, half the hold
+xcs_p    sp    sbp   cap_cmim w=7u l=7u                                                                   $ 75 fF, half the hold
+xcs_n    sn    sbn   cap_cmim w=7u l=7u                                                                   $ 75 fF, half the hold
 
 * refresh, cmf1
 xn_vocm_p sp    cmf1  vocm  vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ transmission gate

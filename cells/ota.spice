@@ -37,10 +37,10 @@ xm2a    f2    in    tail  tail  sg13_lv_pmos w=60u l=0.2u ng=6 as=13.6p ad=13.6p
 xm2b    d4    in    tail  tail  sg13_lv_pmos w=40u l=0.2u ng=4 as=10.2p ad=10.2p ps=62u pd=62u               $ recycled half, 30 uA
 
 * recycling mirrors, K = 4
-xm3b    d3    d3    vss   vss   sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u           $ mirror unit, pole above 1 GHz
-xm3a    f2    d3    vss   vss   sg13_lv_nmos w=24u l=0.25u ng=4 as=6.12p ad=6.12p ps=38u pd=38u              $ 4 units, 100 uA
-xm4b    d4    d4    vss   vss   sg13_lv_nmos w=6u l=0.25u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u           $ mirror unit, pole above 1 GHz
-xm4a    f1    d4    vss   vss   sg13_lv_nmos w=24u l=0.25u ng=4 as=6.12p ad=6.12p ps=38u pd=38u              $ 4 units, 100 uA
+xm3b    d3    d3    vss   vss   sg13_lv_nmos w=4.8u l=0.2u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u         $ mirror unit, short for its pole
+xm3a    f2    d3    vss   vss   sg13_lv_nmos w=19.2u l=0.2u ng=4 as=4.9p ad=4.9p ps=30.4u pd=30.4u           $ 4 units, 94 uA
+xm4b    d4    d4    vss   vss   sg13_lv_nmos w=4.8u l=0.2u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u         $ mirror unit, short for its pole
+xm4a    f1    d4    vss   vss   sg13_lv_nmos w=19.2u l=0.2u ng=4 as=4.9p ad=4.9p ps=30.4u pd=30.4u           $ 4 units, 94 uA
 
 * output branches
 xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
@@ -65,5 +65,18 @@ xmpo    vbcp  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * output load
 xcop    op    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
 xcon    on    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
+
+* wire load
+* op and on carry the bottom plate of CF (Metal5, about 32 fF to substrate for
+* the 57.9 um plate by the kit's rfcmim oxide term) and about 150 um of routing
+* to CF, the CMFB, the output short and the buffers. Drop these when the cell
+* is extracted, and the plate share of cw_op, cw_on once caparray is.
+cw_f1   f1    vss   10f
+cw_f2   f2    vss   10f
+cw_d3   d3    vss   10f
+cw_d4   d4    vss   10f
+cw_tail tail  vss   15f
+cw_op   op    vss   50f
+cw_on   on    vss   50f
 
 .ends ota
