@@ -191,6 +191,41 @@ An inductor of the first csa_noise deck was tied to ``xcsa.ib``, a port of the
 cell, so ngspice made a new node of that name and the operating point went
 wrong without a message. Bench nodes now reach ports by their outside names.
 
+2.11 OTA margin with wire loads
+-------------------------------
+
+ota_pm read 56.1 degrees at fast_hot with no wire load inside the OTA. The OTA
+now carries estimated wire loads: 10 fF on each folding node (f1, f2) and
+recycling mirror node (d3, d4), 15 fF on the tail and 50 fF on op and on. The
+kit's cap_cmim model has no plate parasitic to the substrate, so the op and on
+figure takes about 32 fF for the bottom plate of CF from the oxide term of the
+kit's cap_rfcmim (the extraction rules of Metal5 give 30 fF) and 15 fF for
+about 150 um of routing. That plate share belongs to caparray and leaves the
+OTA once caparray is extracted. The loads alone brought the margin to 58.1,
+59.2 and 55.7 degrees at typ, slow_cold and fast_hot (ota_loop). Larger CMFB
+capacitors (below) gave 62.6, 63.8 and 60.1 degrees, and recycling mirrors of
+0.2 um instead of 0.25 um raised the mirror pole to give 64.1, 64.0 and 63.2
+degrees. The output branches then carry 16.6, 44 and 97 uA. ota_loop holds
+the inner nodes ``xarr.tp`` and ``xarr.g_short`` and breaks the loops at the
+ports ip, in and cmc, which the layout must label.
+
+2.12 INL at slow_cold from the output buffers
+---------------------------------------------
+
+The INL read 0.746 % at slow_cold in run ci-1221. A debug copy of the inl deck
+with op, on and inner nodes saved showed op - on linear within 0.13 %, while
+outp - outn averaged over the hold read 0.73 %. The output cascode of the OTA
+was not the cause. The buffers were still following op and on through the
+hold, about 30 mV behind at full scale and 3 mV at the pedestal, because every
+p2 edge knocked the output common mode by 30 to 45 mV and the CM loop took
+about 30 ns to recover: its 38 fF hold capacitors passed only about 20 % of a
+CM step to the cmc gate load of about 300 fF. The hold capacitors are now
+152 fF and the sense capacitors 75 fF. Holds of 248 fF over 20 fF sense
+capacitors converged too slowly before the first frames, so the refresh ratio
+was kept. The inl figure at slow_cold fell to 0.531 % (inl through
+``signoff sim`` on the decks before section 4.3). The rest is buffer settling
+at low input levels, which the buffer redesign of section 2.13 takes up.
+
 3 Measurements
 ==============
 
