@@ -76,6 +76,18 @@ def figures(folder, weights, kelvin):
         frequency, density = noise.read_spectrum(folder / f"{name}.dat")
         variance = noise.output_variance(frequency, density, weights, PERIOD)
         terms[f"enc_{name}_e"] = sampled_enc(variance, gain_driver, weights)
+    # Every transfer leaves the OTA's gate noise on the selected units, and
+    # the hold output carries its output noise through the buffers' band.
+    frequency, density = noise.read_spectrum(folder / "ota_gate.dat")
+    variance = noise.output_variance(frequency, density, weights, PERIOD)
+    terms["enc_ota_transfer_e"] = sampled_enc(variance, 1.0, weights)
+    frequency, density = noise.read_spectrum(folder / "ota_out.dat")
+    response = noise.read_columns(folder / "buffer_ac.dat")
+    band = np.interp(frequency, response[:, 0], response[:, 1] / response[0, 1])
+    hold = np.trapezoid((density * band) ** 2, frequency)
+    terms["enc_ota_hold_e"] = np.sqrt(hold) / output_per_electron(weights)
+    terms["enc_ota_e"] = np.hypot(terms["enc_ota_transfer_e"], terms["enc_ota_hold_e"])
+
     frequency, density = noise.read_spectrum(folder / "buffer.dat")
     single = np.trapezoid(density ** 2, frequency)
     terms["enc_buffers_e"] = np.sqrt(2 * single) / (gain_buffer * output_per_electron(weights))

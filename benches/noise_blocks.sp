@@ -6,6 +6,8 @@ noise_blocks: output noise of the sampling drivers and output buffers, estimates
 .include cells/bias.spice
 .include cells/sdrv.spice
 .include cells/outbuf.spice
+.include cells/ota.spice
+.include cells/cmfb.spice
 
 * KLU returns wrong noise densities, so the deck asks for Sparse 1.3.
 .options sparse
@@ -18,7 +20,6 @@ vdda    vdda   0      {vdd}
 ven     en     0      {vdd}
 xbias   en vcmi vocm vclamp ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda 0 bias
 vtcsa   ib_csa 0      0.4
-vtota   ib_ota 0      0.4
 
 * ----------------------------------------------------------------------------
 * Drivers, top-plate switches and arrays in phase 1
@@ -47,6 +48,31 @@ xbfn    inb    outc   ib_bfn en vdda 0 outbuf
 xcadp   outb   0      cap_cmim w=25.8u l=25.8u
 xcadn   outc   0      cap_cmim w=25.8u l=25.8u
 
+* ----------------------------------------------------------------------------
+* Integrator OTA, loops closed for DC only
+* ----------------------------------------------------------------------------
+* Each input follows its output through a source and 1 GH, so at DC op and on
+* sit at vocm and the inputs at vcmi. Above 1 kHz only CF closes the loop, as
+* in the hold, and the gates carry the OTA's input noise within the loop's
+* band, which a transfer leaves on the bottom plates. The CMFB shares its
+* sense capacitors with cmc, and cmc is held the same way.
+vot     gp     gpo    dc 0 ac 0.5
+eot     gn     gno    gp gpo -1
+xota    gp gn op on cmx vbpo ib_ota en vdda 0 ota
+xcmfb   op on vocm vbpo cmx low vdda vdda low vdda 0 cmfb
+vlow    low    0      0
+eholdp  hp     0      value={v(op) + v(vcmi) - v(vocm)}
+eholdn  hn     0      value={v(on) + v(vcmi) - v(vocm)}
+lholdp  hp     gpo    1e9
+lholdn  hn     gno    1e9
+eholdc  hc     0      value={v(vbpo) + (v(op) + v(on)) / 2 - v(vocm)}
+lholdc  hc     cmx    1e9
+cfp     op     gpo    5p
+cfn     on     gno    5p
+* half-scale code of the arrays in the transfer
+csp     gpo    0      0.64p
+csn     gno    0      0.64p
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -64,9 +90,21 @@ noise v(outb) vin dec 40 1e3 1e10
 setplot noise5
 wrdata buffer.dat onoise_spectrum
 
+noise v(gp,gn) vot dec 40 1e3 1e10
+setplot noise7
+wrdata ota_gate.dat onoise_spectrum
+
+noise v(op,on) vot dec 40 1e3 1e10
+setplot noise9
+wrdata ota_out.dat onoise_spectrum
+
 ac dec 10 1e5 1e7
 let gain_a = mag(v(tp))
 let gain_b = mag(v(outb))
 wrdata gains.dat gain_a gain_b
+
+ac dec 20 1e5 1e10
+let buffer_gain = mag(v(outb))
+wrdata buffer_ac.dat buffer_gain
 .endc
 .end
