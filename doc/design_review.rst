@@ -128,3 +128,103 @@ The findings are listed in the table below.
        copied by one gated clock pulse at the next frame start; sck is not
        allowed between sload and that copy.
      - seq_tb (pending)
+
+2 Findings on the first channel
+===============================
+
+The first whole channel (run ci-1221) was read at a design review, and four of
+its findings were measured on the schematic at the time. Each finding below
+carries its failing case, the fix taken and the bench or run that now covers
+it. Figures name their runs; section 6 of the README lists the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Unfiltered bias gates in the CSA (sink mirrored 26:1 from 10 uA) gave
+       9.4 ke rms in the 20 ns mode at typ, CSA alone.
+     - serious
+     - Every bias gate of the CSA sampled during reset and held through the
+       window; wider input device, quieter gain-boost amplifier (design
+       notes 2.6, 2.7).
+     - csa_noise and its own row csa_enc20 (at most 1500 e) at every corner
+   * - D2
+     - The terms beyond the CSA were estimated at about 1.2 ke, so the
+       channel sat near 2.2 ke at fast_hot.
+     - serious
+     - A noise budget per contributor from ``.noise`` runs of each block at
+       fast_hot and closed forms (design notes 5); buffer and driver
+       redesigns.
+     - noise_blocks and csa_noise; the budget total is pending
+   * - D3
+     - The 160 ns mode frame used 0.2 pC only. The 155 mV leakage ramp that
+       the finding quoted is 0.16 mV (100 pA over 2.56 us on 1.6 pF); the
+       range that the 160 ns mode must hold is the full 0.4 pC.
+     - minor
+     - The 160 ns mode charge frame of the frame bench carries 0.4 pC and
+       prints the lowest level of s (s_min_160_v).
+     - frame, function rows, both modes
+   * - D4
+     - bias_start measured the 1 us supply ramp, not the start-up, with small
+       diodes as loads.
+     - serious
+     - Time from the end of the ramp and from the EN step, the real cells as
+       loads, and a second case with a 10 us ramp; the figure is the later.
+     - bias_start
+   * - D5
+     - wf swept only around sample 1, and its charge before the window was
+       clamped away.
+     - serious
+     - wf reads all 16 integrator partial sums of every frame and the output;
+       its sweep sits around the WF peak (before and after the last sample
+       ahead of the sign change), and its zero point comes after the clamp
+       opens.
+     - wf and wf_steep
+   * - D6
+     - ota_pm read 56.1 degrees at fast_hot with no wire load in the OTA.
+     - serious
+     - Estimated wire loads in the OTA and on op and on, larger CMFB
+       capacitors, shorter recycling mirrors (design notes 2.11).
+     - ota_loop at every corner
+   * - D7
+     - INL 0.746 % at slow_cold.
+     - serious
+     - The cause was the output buffers still settling in the hold and a
+       slow CM loop, not the OTA cascode (design notes 2.12); larger CMFB
+       capacitors and a buffer redesign.
+     - inl at every corner
+   * - D8
+     - The first 160 ns mode frame after a SPEED change read a pedestal
+       26.6 mV off the next one at slow_cold.
+     - serious (measured)
+     - The band-limit capacitor always holds the rest level of x (design
+       notes 2.8); a 24-cycle reset in the 160 ns mode (design notes 2.9).
+     - frame: each mode's charge frame is the first after a change, and
+       speed_change_pct compares its integrator steps before the charge with
+       the next frame's
+   * - D9
+     - 180 CPU minutes for a whole run, and wf and inl past their time-out on
+       a slower machine.
+     - serious
+     - trtol restored, reltol 2e-3, a faster serial load, a reset-state
+       operating point and fewer frames per deck (design notes 4.3, 4.4).
+     - cpu_min of every channel bench, README section 6
+   * - D10
+     - Bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices, with no
+       measure of which terminal pair sees it.
+     - serious until measured
+     - stress bench over a frame at fast_hot; switches redesigned where a
+       pair exceeded 1.32 V.
+     - stress and its own row gate_stress
+   * - D11
+     - A steep zero-sum weight set read 8.0 % of peak at slow_cold.
+     - serious (measured)
+     - A faster CSA (more gm in the input device) and a nominal front end of
+       two damped poles fitted to it; a steep set in weights/steep.txt.
+     - wf_steep and its own row wf_error_steep at every corner
