@@ -20,52 +20,105 @@
 *   a_k, b_k      a_k, b_k     bottom plates to ip/in 0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
 *   reset_in      rsti NMOS    ip, in to vcmi         0.27/0.30/0.33       1.1 kohm x 5.5 pF = 6.1 ns
 *   reset_out     rsti boost   op to on               0.54/0.60/0.66       300 ohm x 2.8 pF = 0.84 ns
-* A bootstrapped switch holds its gate at the passed level plus VDDA while on,
-* from a capacitor charged to VDDA while off. Its gate and boost nodes reach
-* about 2 V at fast_hot, beyond the nominal rating of the lv devices.
+* A bootstrapped switch holds its gate at the passed level plus 0.75 to 0.8
+* VDDA while on, from a capacitor charged to VDDA while off. The gate reaches
+* about 2 V at fast_hot, but only the gate-bulk voltage of the main device
+* sees it: the boost PMOS takes its gate from the bottom plate and the gate
+* pull-down ends on the bottom plate, so every terminal pair of a switch
+* device stays near VDDA. A boosted switch closes about 0.3 ns after its
+* control edge at slow_cold, the hold delay of its bottom plate.
 
 .subckt caparray out ref vcmi ip in op on p1b p2b
 + cm0 cm1 cm2 cm3 cm4 cm5 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 rsti rstib vdda vss
 
 * top plate switch P
-xs_top_p out   g_top_p tp    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
-xc_top_p t_top_p b_top_p cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
-xh_top_p t_top_p g_top_p vdda  t_top_p sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
-xl_top_p b_top_p p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
-xk_top_p g_top_p p1b   t_top_p t_top_p sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
-xi_top_p b_top_p g_top_p out   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
-xp_top_p g_top_p vdda  m_top_p vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
-xd_top_p m_top_p p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+xs_top_p   out         g_top_p     tp          vss     sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u       $ switch
+xc_top_p   t_top_p     b_top_p     cap_cmim w=9u l=9u                                                                        $ 123 fF, four times the gate node
+xh_top_p   t_top_p     g_top_p     vdda        t_top_p sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xk_top_p   g_top_p     kg_top_p    t_top_p     t_top_p sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xu_top_p   kg_top_p    on_top_p    vdda        vdda    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost off
+xn_top_p   kg_top_p    on_top_p    b_top_p     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ boost gate to the bottom plate
+xi_top_p   b_top_p     g_top_p     out         vss     sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bottom to the passed level
+xl_top_p   b_top_p     p1b         vss         vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bottom to vss
+xw_top_p   b_top_p     hold_top_p  vss         vss     sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ holds the bottom while the gate charges
+xp_top_p   g_top_p     vdda        m_top_p     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ limits Vds of the pull-down
+xd_top_p   m_top_p     p1b         b_top_p     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ gate to the bottom plate
+xvp_top_p  on_top_p    p1b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ on phase
+xvn_top_p  on_top_p    p1b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
+xy1p_top_p y1_top_p    on_top_p    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xy1n_top_p y1_top_p    on_top_p    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xcy_top_p  y1_top_p    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xy2p_top_p y2_top_p    y1_top_p    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy2n_top_p y2_top_p    y1_top_p    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+xy3p_top_p hold_top_p  y2_top_p    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy3n_top_p hold_top_p  y2_top_p    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 
 * top plate switch N
-xs_top_n ref   g_top_n tn    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
-xc_top_n t_top_n b_top_n cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
-xh_top_n t_top_n g_top_n vdda  t_top_n sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
-xl_top_n b_top_n p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
-xk_top_n g_top_n p1b   t_top_n t_top_n sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
-xi_top_n b_top_n g_top_n ref   vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
-xp_top_n g_top_n vdda  m_top_n vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
-xd_top_n m_top_n p1b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+xs_top_n   ref         g_top_n     tn          vss     sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u       $ switch
+xc_top_n   t_top_n     b_top_n     cap_cmim w=9u l=9u                                                                        $ 123 fF, four times the gate node
+xh_top_n   t_top_n     g_top_n     vdda        t_top_n sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xk_top_n   g_top_n     kg_top_n    t_top_n     t_top_n sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xu_top_n   kg_top_n    on_top_n    vdda        vdda    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost off
+xn_top_n   kg_top_n    on_top_n    b_top_n     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ boost gate to the bottom plate
+xi_top_n   b_top_n     g_top_n     ref         vss     sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bottom to the passed level
+xl_top_n   b_top_n     p1b         vss         vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bottom to vss
+xw_top_n   b_top_n     hold_top_n  vss         vss     sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ holds the bottom while the gate charges
+xp_top_n   g_top_n     vdda        m_top_n     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ limits Vds of the pull-down
+xd_top_n   m_top_n     p1b         b_top_n     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ gate to the bottom plate
+xvp_top_n  on_top_n    p1b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ on phase
+xvn_top_n  on_top_n    p1b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
+xy1p_top_n y1_top_n    on_top_n    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xy1n_top_n y1_top_n    on_top_n    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xcy_top_n  y1_top_n    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xy2p_top_n y2_top_n    y1_top_n    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy2n_top_n y2_top_n    y1_top_n    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+xy3p_top_n hold_top_n  y2_top_n    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy3n_top_n hold_top_n  y2_top_n    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 
 * top plate short
-xs_short tp    g_short tn    vss   sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u           $ switch
-xc_short t_short b_short cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
-xh_short t_short g_short vdda  t_short sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
-xl_short b_short p2b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
-xk_short g_short p2b   t_short t_short sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
-xi_short b_short g_short tp    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
-xp_short g_short vdda  m_short vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
-xd_short m_short p2b   vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+xs_short   tp          g_short     tn          vss     sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u       $ switch
+xc_short   t_short     b_short     cap_cmim w=9u l=9u                                                                        $ 123 fF, four times the gate node
+xh_short   t_short     g_short     vdda        t_short sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xk_short   g_short     kg_short    t_short     t_short sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xu_short   kg_short    on_short    vdda        vdda    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost off
+xn_short   kg_short    on_short    b_short     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ boost gate to the bottom plate
+xi_short   b_short     g_short     tp          vss     sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bottom to the passed level
+xl_short   b_short     p2b         vss         vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bottom to vss
+xw_short   b_short     hold_short  vss         vss     sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ holds the bottom while the gate charges
+xp_short   g_short     vdda        m_short     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ limits Vds of the pull-down
+xd_short   m_short     p2b         b_short     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ gate to the bottom plate
+xvp_short  on_short    p2b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ on phase
+xvn_short  on_short    p2b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
+xy1p_short y1_short    on_short    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xy1n_short y1_short    on_short    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xcy_short  y1_short    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xy2p_short y2_short    y1_short    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy2n_short y2_short    y1_short    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+xy3p_short hold_short  y2_short    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy3n_short hold_short  y2_short    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 
 * output short
-xs_reset op    g_reset on    vss   sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ switch
-xc_reset t_reset b_reset cap_cmim w=8u l=8u                                                                     $ 97 fF, five times the gate load
-xh_reset t_reset g_reset vdda  t_reset sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
-xl_reset b_reset rstib vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ bottom to vss
-xk_reset g_reset rstib t_reset t_reset sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
-xi_reset b_reset g_reset op    vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ bottom to the passed level
-xp_reset g_reset vdda  m_reset vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ limits Vds of the pull-down
-xd_reset m_reset rstib vss   vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ gate to vss
+xs_reset   op          g_reset     on          vss     sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ switch
+xc_reset   t_reset     b_reset     cap_cmim w=9u l=9u                                                                        $ 123 fF, four times the gate node
+xh_reset   t_reset     g_reset     vdda        t_reset sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ recharge to VDDA
+xk_reset   g_reset     kg_reset    t_reset     t_reset sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ boost onto the gate
+xu_reset   kg_reset    on_reset    vdda        vdda    sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost off
+xn_reset   kg_reset    on_reset    b_reset     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ boost gate to the bottom plate
+xi_reset   b_reset     g_reset     op          vss     sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ bottom to the passed level
+xl_reset   b_reset     rstib       vss         vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ bottom to vss
+xw_reset   b_reset     hold_reset  vss         vss     sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ holds the bottom while the gate charges
+xp_reset   g_reset     vdda        m_reset     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ limits Vds of the pull-down
+xd_reset   m_reset     rstib       b_reset     vss     sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ gate to the bottom plate
+xvp_reset  on_reset    rstib       vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ on phase
+xvn_reset  on_reset    rstib       vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
+xy1p_reset y1_reset    on_reset    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xy1n_reset y1_reset    on_reset    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
+xcy_reset  y1_reset    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xy2p_reset y2_reset    y1_reset    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy2n_reset y2_reset    y1_reset    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+xy3p_reset hold_reset  y2_reset    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
+xy3n_reset hold_reset  y2_reset    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+
 
 * input reset
 xri_p    ip    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ CF reset

@@ -85,15 +85,33 @@ xnap1   boff  rst   vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 xnap2   boff  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
 xnan1   boff  rst   nmid  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ logic
 xnan2   nmid  en    vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ logic
+xbvp    bon   boff  vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ logic
+xbvn    bon   boff  vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ logic
 
 * gate booster, charged to VDDA while boff is high
+* The boost PMOS takes its gate from the bottom plate and the gate pull-down
+* ends on it, so no device sees more than VDDA across a terminal pair. xbh
+* holds the bottom plate for a moment after bon rises, because the gate
+* charging from the capacitor would otherwise pull the plate below vss.
 xcb     btop  bbot  cap_cmim w=10u l=10u                                                           $ 150 fF, 10 x the gate node
 xbc     btop  gate  vdda  btop  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ precharge
-xbp     gate  boff  btop  btop  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ boost to gate
+xbp     gate  bgate btop  btop  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ boost to gate
+xbu     bgate bon   vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost off
+xbn     bgate bon   bbot  vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ boost gate to the bottom plate
 xbi     bbot  gate  x     vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bottom plate to x
 xbb     bbot  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ bottom plate to vss
+xbh     bbot  bhold vss   vss   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ half of the array's, smaller gate node
 xbg1    gate  vdda  gmid  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ shields xbg2 from the boost
-xbg2    gmid  boff  vss   vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate pull-down
+xbg2    gmid  boff  bbot  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ gate pull-down
+
+* hold delay
+xby1p   by1   bon   vdda  vdda  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow stage
+xby1n   by1   bon   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow stage
+xbcy    by1   vss   cap_cmim w=4u l=4u                                                             $ 25 fF, hold about 0.3 ns at slow_cold
+xby2p   by2   by1   vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ buffer
+xby2n   by2   by1   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
+xby3p   bhold by2   vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ buffer
+xby3n   bhold by2   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 
 * ----------------------------------------------------------------------------
 * Coupling, clamp and band limit
