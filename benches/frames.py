@@ -196,6 +196,11 @@ def plan_wake(weights):
     ]
 
 
+def plan_stress(weights):
+    k = peak_sample(weights)
+    return [(20, 0.4e-12, (k, PEAK_OFFSET), "full scale")]
+
+
 WAKE_EN = 0.7e-6
 WAKE_DELAY = 2e-6
 SUPPLY_EN_OFF = 1.0e-6
@@ -208,6 +213,7 @@ PLANS = {
     "wfsum": plan_wfsum,
     "supply": plan_supply,
     "wake": plan_wake,
+    "stress": plan_stress,
 }
 
 
