@@ -1,80 +1,106 @@
-bias start-up after a supply ramp and after enable
+bias start-up after supply ramps and after enable, with the channel's bias loads
 * ============================================================================
 * bias_start.sp    bias start-up time after ramp and enable
 * ============================================================================
 
 .include cells/bias.spice
+.include cells/csa.spice
+.include cells/sdrv.spice
+.include cells/ota.spice
+.include cells/outbuf.spice
 
 .option method=gear reltol=1e-4
 
-* supply ramp with enable high
-vramp    vdda_ramp  0          pwl(0 0 1u {vdd})
-venramp  en_ramp    0          pwl(0 0 1u {vdd})
-xramp    en_ramp vcmi_ramp vocm_ramp vclamp_ramp ib_ramp o2_ramp o3_ramp o4_ramp o5_ramp o6_ramp vdda_ramp 0 bias
-vsense_ramp ib_ramp diode_ramp 0
-xdiode_ramp diode_ramp diode_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2_ramp o2_ramp o2_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3_ramp o3_ramp o3_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl4_ramp o4_ramp o4_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl5_ramp o5_ramp o5_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl6_ramp o6_ramp o6_ramp 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Every case loads the six outputs with the cells that take them in the
+* channel, inputs at their rest levels, so the gate load follows those cells.
+* A small probe on each output node copies the current that the cell mirrors
+* from it, which settles only once the gate load has charged.
+.subckt loaded en ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda vss
+xbias en vcmi vocm vclamp ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda vss bias
+xcsa  pad x s en vss en vss vss en vclamp ib_csa en vdda vss csa
+xsda  vclamp out ib_sda en vdda vss sdrv
+xsdb  vclamp ref ib_sdb en vdda vss sdrv
+xota  vcmi vcmi op on vbp vbp ib_ota en vdda vss ota
+xbfp  vocm outp ib_bfp en vdda vss outbuf
+xbfn  vocm outn ib_bfn en vdda vss outbuf
+cpad  pad vss 20p
+
+* probes, lengths of the reference diodes they copy
+vcsa  vdda dcsa 0
+vsda  vdda dsda 0
+vsdb  vdda dsdb 0
+vota  vdda dota 0
+vbfp  vdda dbfp 0
+vbfn  vdda dbfn 0
+xpcsa dcsa ib_csa vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsda dsda ib_sda vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsdb dsdb ib_sdb vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpota dota ib_ota vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpbfp dbfp ib_bfp vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpbfn dbfn ib_bfn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends loaded
+
+* 1 us supply ramp, enable tied to the supply
+vfast  vdda_fast 0 pwl(0 0 1u {vdd})
+xfast  vdda_fast fast_csa fast_sda fast_sdb fast_ota fast_bfp fast_bfn vdda_fast 0 loaded
+
+* 10 us supply ramp, so a start that waits for a nearly full supply shows
+vslow  vdda_slow 0 pwl(0 0 10u {vdd})
+xslow  vdda_slow slow_csa slow_sda slow_sdb slow_ota slow_bfp slow_bfn vdda_slow 0 loaded
 
 * enable step at 0.2 us with the supply on
-vdda     vdda_step  0          {vdd}
-venstep  en_step    0          pwl(0 0 0.2u 0 0.201u {vdd})
-xstep    en_step vcmi_step vocm_step vclamp_step ib_step o2_step o3_step o4_step o5_step o6_step vdda_step 0 bias
-vsense_step ib_step diode_step 0
-xdiode_step diode_step diode_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2_step o2_step o2_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl3_step o3_step o3_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl4_step o4_step o4_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl5_step o5_step o5_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl6_step o6_step o6_step 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+vdda   vdda_step 0 {vdd}
+vstep  en_step   0 pwl(0 0 0.2u 0 0.201u {vdd})
+xstep  en_step step_csa step_sda step_sdb step_ota step_bfp step_bfn vdda_step 0 loaded
 
 .control
 set num_threads=1
-save vsense_ramp#branch vsense_step#branch
-tran 1n 3u
+save v.xfast.vcsa#branch v.xfast.vsda#branch v.xfast.vsdb#branch v.xfast.vota#branch
++ v.xfast.vbfp#branch v.xfast.vbfn#branch v.xslow.vcsa#branch v.xslow.vsda#branch
++ v.xslow.vsdb#branch v.xslow.vota#branch v.xslow.vbfp#branch v.xslow.vbfn#branch
++ v.xstep.vcsa#branch v.xstep.vsda#branch v.xstep.vsdb#branch v.xstep.vota#branch
++ v.xstep.vbfp#branch v.xstep.vbfn#branch
+tran 5n 12u 0 5n
 
-* final values and 1 % bands
-meas tran i_ramp_final avg vsense_ramp#branch from=2.7u to=3u
-meas tran i_step_final avg vsense_step#branch from=2.7u to=3u
-let ramp_low  = 0.99*i_ramp_final
-let ramp_high = 1.01*i_ramp_final
-let step_low  = 0.99*i_step_final
-let step_high = 1.01*i_step_final
+* An output has settled after its last timepoint outside 1 % of its final
+* value (timepoints at most 5 ns apart). A case reads its slowest output from
+* the end of the ramp or the enable edge, negative where the output settled
+* before the ramp ended. A probe below 0.1 uA fails the bench.
+let failed = 0
+let t_ref = vector(3)
+let t_ref[0] = 1u
+let t_ref[1] = 10u
+let t_ref[2] = 0.201u
+let t_case = vector(3)*0
+let index = 0
+foreach case fast slow step
+  let t_case[index] = -t_ref[index]
+  foreach out csa sda sdb ota bfp bfn
+    let current = v.x{$case}.v{$out}#branch
+    meas tran i_final avg current from=11.5u to=12u
+    if i_final lt 0.1u
+      echo "bias_start: $case $out current $&i_final A, not started"
+      let failed = 1
+    end
+    let outside = abs(current - i_final) gt 0.01*i_final
+    let t_last = vecmax(outside*time) - t_ref[index]
+    if t_last gt t_case[index]
+      let t_case[index] = t_last
+    end
+  end
+  let index = index + 1
+end
 
-* last exit from the band; a band edge never crossed leaves -1
-let t_ramp_low = -1
-let t_ramp_high = -1
-let t_step_low = -1
-let t_step_high = -1
-meas tran t_ramp_low  when vsense_ramp#branch=ramp_low  cross=last
-meas tran t_ramp_high when vsense_ramp#branch=ramp_high cross=last
-meas tran t_step_low  when vsense_step#branch=step_low  cross=last
-meas tran t_step_high when vsense_step#branch=step_high cross=last
-
-* the current starts at zero, so the low edge must be crossed
-if (t_ramp_low > 0) & (t_step_low > 0) & (i_ramp_final > 1e-6) & (i_step_final > 1e-6)
-  let t_ramp = t_ramp_low
-  if t_ramp_high > t_ramp
-    let t_ramp = t_ramp_high
+if failed eq 0
+  let t_ramp_ns = t_case[0]*1e9
+  let t_ramp_slow_ns = t_case[1]*1e9
+  let t_en_ns = t_case[2]*1e9
+  let t_start_ns = vecmax(t_case)*1e9
+  if t_start_ns lt 0
+    let t_start_ns = 0
   end
-  let t_en = t_step_low
-  if t_step_high > t_en
-    let t_en = t_step_high
-  end
-  let t_en = t_en - 0.2u
-  let t_start = t_ramp
-  if t_en > t_start
-    let t_start = t_en
-  end
-  let t_ramp_ns  = t_ramp*1e9
-  let t_en_ns    = t_en*1e9
-  let t_start_ns = t_start*1e9
-  let ib_ua      = i_step_final*1e6
-  echo "ib_ua = $&ib_ua"
   echo "t_ramp_ns = $&t_ramp_ns"
+  echo "t_ramp_slow_ns = $&t_ramp_slow_ns"
   echo "t_en_ns = $&t_en_ns"
   echo "t_start_ns = $&t_start_ns"
 else
