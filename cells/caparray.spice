@@ -25,8 +25,10 @@
 * about 2 V at fast_hot, but only the gate-bulk voltage of the main device
 * sees it: the boost PMOS takes its gate from the bottom plate and the gate
 * pull-down ends on the bottom plate, so every terminal pair of a switch
-* device stays near VDDA. A boosted switch closes about 0.3 ns after its
-* control edge at slow_cold, the hold delay of its bottom plate.
+* device stays near VDDA. The bottom plate is held at vss for about 0.12 ns
+* after the control edge, because the gate charging from the capacitor would
+* pull it below vss. Keep the hold short, since xi draws charge from the
+* passed node while it lasts, and the top plate short passes a floating node.
 
 .subckt caparray out ref vcmi ip in op on p1b p2b
 + cm0 cm1 cm2 cm3 cm4 cm5 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5 rsti rstib vdda vss
@@ -47,7 +49,7 @@ xvp_top_p  on_top_p    p1b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u
 xvn_top_p  on_top_p    p1b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
 xy1p_top_p y1_top_p    on_top_p    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
 xy1n_top_p y1_top_p    on_top_p    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
-xcy_top_p  y1_top_p    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xcy_top_p  y1_top_p    vss         cap_cmim w=2.5u l=2.5u                                                                    $ 10 fF, hold about 0.12 ns at slow_cold
 xy2p_top_p y2_top_p    y1_top_p    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
 xy2n_top_p y2_top_p    y1_top_p    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 xy3p_top_p hold_top_p  y2_top_p    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
@@ -69,7 +71,7 @@ xvp_top_n  on_top_n    p1b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u
 xvn_top_n  on_top_n    p1b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
 xy1p_top_n y1_top_n    on_top_n    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
 xy1n_top_n y1_top_n    on_top_n    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
-xcy_top_n  y1_top_n    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xcy_top_n  y1_top_n    vss         cap_cmim w=2.5u l=2.5u                                                                    $ 10 fF, hold about 0.12 ns at slow_cold
 xy2p_top_n y2_top_n    y1_top_n    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
 xy2n_top_n y2_top_n    y1_top_n    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 xy3p_top_n hold_top_n  y2_top_n    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
@@ -91,7 +93,7 @@ xvp_short  on_short    p2b         vdda        vdda    sg13_lv_pmos w=1u l=0.13u
 xvn_short  on_short    p2b         vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
 xy1p_short y1_short    on_short    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
 xy1n_short y1_short    on_short    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
-xcy_short  y1_short    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xcy_short  y1_short    vss         cap_cmim w=2.5u l=2.5u                                                                    $ 10 fF, hold about 0.12 ns at slow_cold
 xy2p_short y2_short    y1_short    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
 xy2n_short y2_short    y1_short    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 xy3p_short hold_short  y2_short    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
@@ -113,7 +115,7 @@ xvp_reset  on_reset    rstib       vdda        vdda    sg13_lv_pmos w=1u l=0.13u
 xvn_reset  on_reset    rstib       vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ on phase
 xy1p_reset y1_reset    on_reset    vdda        vdda    sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
 xy1n_reset y1_reset    on_reset    vss         vss     sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ slow stage of the hold delay
-xcy_reset  y1_reset    vss         cap_cmim w=4u l=4u                                                                        $ 25 fF, hold about 0.3 ns at slow_cold
+xcy_reset  y1_reset    vss         cap_cmim w=2.5u l=2.5u                                                                    $ 10 fF, hold about 0.12 ns at slow_cold
 xy2p_reset y2_reset    y1_reset    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer
 xy2n_reset y2_reset    y1_reset    vss         vss     sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 xy3p_reset hold_reset  y2_reset    vdda        vdda    sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ buffer

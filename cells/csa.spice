@@ -107,7 +107,7 @@ xbg2    gmid  boff  bbot  vss   sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps
 * hold delay
 xby1p   by1   bon   vdda  vdda  sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow stage
 xby1n   by1   bon   vss   vss   sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ slow stage
-xbcy    by1   vss   cap_cmim w=4u l=4u                                                             $ 25 fF, hold about 0.3 ns at slow_cold
+xbcy    by1   vss   cap_cmim w=2.5u l=2.5u                                                         $ 10 fF, hold about 0.12 ns at slow_cold
 xby2p   by2   by1   vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ buffer
 xby2n   by2   by1   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ buffer
 xby3p   bhold by2   vdda  vdda  sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ buffer
