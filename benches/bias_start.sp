@@ -44,7 +44,7 @@ xpbfn dbfn ib_bfn vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2
 vfast  vdda_fast 0 pwl(0 0 1u {vdd})
 xfast  vdda_fast fast_csa fast_sda fast_sdb fast_ota fast_bfp fast_bfn vdda_fast 0 loaded
 
-* 10 us supply ramp, so a start that waits for a nearly full supply shows
+* 10 us supply ramp, for a start-up that leans on a fast ramp
 vslow  vdda_slow 0 pwl(0 0 10u {vdd})
 xslow  vdda_slow slow_csa slow_sda slow_sdb slow_ota slow_bfp slow_bfn vdda_slow 0 loaded
 
@@ -77,6 +77,7 @@ foreach case fast slow step
   let t_case[index] = -t_ref[index]
   foreach out csa sda sdb ota bfp bfn
     let current = v.x{$case}.v{$out}#branch
+    let i_final = 0
     meas tran i_final avg current from=11.5u to=12u
     if i_final lt 0.1u
       echo "bias_start: $case $out current $&i_final A, not started"
@@ -96,9 +97,6 @@ if failed eq 0
   let t_ramp_slow_ns = t_case[1]*1e9
   let t_en_ns = t_case[2]*1e9
   let t_start_ns = vecmax(t_case)*1e9
-  if t_start_ns lt 0
-    let t_start_ns = 0
-  end
   echo "t_ramp_ns = $&t_ramp_ns"
   echo "t_ramp_slow_ns = $&t_ramp_slow_ns"
   echo "t_en_ns = $&t_en_ns"
