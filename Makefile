@@ -10,7 +10,7 @@ BUILD   := build
 
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 COSIM   := $(BUILD)/rtl/seq_cosim.vvp
-STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wake)
+STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wake stress)
 
 # range crossings: slow process at low supply and 85 C, fast process at high
 # supply and -20 C

@@ -208,6 +208,11 @@ def plan_wake(weights):
     ]
 
 
+def plan_stress(weights):
+    k = peak_sample(weights)
+    return [(20, 0.4e-12, (k, PEAK_OFFSET), "full scale")]
+
+
 WAKE_DELAY = 2e-6
 SUPPLY_EN_OFF = 0.5e-6
 
@@ -219,6 +224,7 @@ PLANS = {
     "wfsum": plan_wfsum,
     "supply": plan_supply,
     "wake": plan_wake,
+    "stress": plan_stress,
 }
 
 # weight set of each bench
