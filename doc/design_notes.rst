@@ -226,6 +226,69 @@ was kept. The inl figure at slow_cold fell to 0.531 % (inl through
 ``signoff sim`` on the decks before section 4.3). The rest is buffer settling
 at low input levels, which the buffer redesign of section 2.13 takes up.
 
+2.13 Output buffer noise
+------------------------
+
+The noise_blocks bench read 1974 e at fast_hot for the two output buffers, each
+with about 22 nV/rtHz of white output noise up to about 100 MHz (248 uV rms).
+The complementary input pairs, their folding diodes and the summing mirror all
+added, for about 12 times kT/Cc with Cc = 1 pF. The buffer now has a 1.7 pF
+Miller capacitor, 20 uA tails with the pairs kept in weak inversion, a summing
+mirror whose Vgs tracks the output NMOS, and a 1.5 MHz filter on the PMOS bias
+that feeds the tail and output source. It reads 1698 e at fast_hot. Three
+attempts went further and failed:
+
+* Source degeneration of the summing mirror pushed its output device into the
+  linear region at fast_hot (55 mV across it), broke the mirror ratio and
+  dropped the margin to 51 to 53 degrees.
+* Degenerated folding diodes gave the lowest noise (179 uV against 217 uV in a
+  debug deck at fast_hot), but their lower pole and a pole-zero doublet left
+  5.5 % of a step after 40 ns at typ.
+* A 1.3 pF Miller capacitor with a smaller nulling resistor gave 47 to 57
+  degrees and ringing.
+
+The floor is set by the load. The second stage and the nulling resistor each
+add noise of the order of kT/CL above the loop's unity-gain frequency, with CL
+the 1 pF ADC capacitor and its parasitics, and a larger Cc does not lower it.
+On the first buffer these terms alone were 137 uV of the 248 uV, about 1100 e
+for both buffers. buf_pm reads 67.5, 66.3 and 62.9 degrees, and the planted
+fault still reads 4.0 and 8.4 degrees at typ and slow_cold. A 37.5 mV step
+(15 % of the full scale on one side) leaves 0.95 % after 40 ns at slow_cold
+(0.022 % at typ) in a debug deck, which is 0.14 % of the full scale and still
+over the 0.05 % aimed for.
+
+2.14 Voltage stress of the bootstrapped switches
+------------------------------------------------
+
+The first stress bench read 2.205 V across the boost PMOS of the CSA reset
+booster at fast_hot, and 1.49 V to 1.75 V on those of the array switches. Each
+boost PMOS took its gate from the logic control, so while the switch was on,
+its gate sat at 0 V and its source at the passed level plus VDDA. Its gate now
+follows the bottom plate through an NMOS, and the gate pull-down ends on the
+bottom plate, so every pair inside the boost loop is bounded by the capacitor
+voltage. The bottom plate was then pulled 0.2 V to 0.3 V below ground while the
+gate charged, which put 1.5 V to 1.6 V on the NMOS tied to it. A pull-down now
+holds the plate at vss for about 0.12 ns after the switch closes, timed by a
+small capacitor on a minimum-length stage (long-channel delay devices were
+kicked to 2.1 V by coupling). A 0.3 ns hold let the bottom-plate device draw
+50 fC from the floating top plates, against 26 fC before, and cost 0.2 % of
+gain at slow_cold. The boost capacitors grew from 97 fF to 123 fF to keep the
+boost. The stress bench now reads 1.407 V at fast_hot: the rest are 20 ps to
+50 ps overshoots on clock edges, and the unchanged NAND gates of the booster
+read 1.365 V of the same kind. The row stays pending with that figure.
+
+2.15 Bias start-up bench
+------------------------
+
+bias_start read 977 ns to 983 ns at three corners because it timed the 1 us
+supply ramp, and its outputs were loaded with small diodes. It now times a
+1 us ramp, a 10 us ramp and an EN step from the end of each, with the real
+csa, sdrv, ota and outbuf cells as loads at their rest levels. Each output is
+read through a small probe device that copies the current that the cell
+mirrors, because the bias output current alone settled in 33 ns at typ while
+the 6 pF to 9 pF of gate load was still charging (179 ns with the probe). The
+start takes 179, 252 and 143 ns at typ, slow_cold and fast_hot.
+
 3 Measurements
 ==============
 
