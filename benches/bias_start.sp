@@ -104,6 +104,6 @@ if failed eq 0
 else
   echo "bias_start: measurement failed"
 end
-rusage cputime
+rusage time
 .endc
 .end

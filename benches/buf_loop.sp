@@ -125,6 +125,6 @@ if $failed eq 0
 else
   echo "buf_loop: measurement failed"
 end
-rusage cputime
+rusage time
 .endc
 .end

@@ -87,6 +87,6 @@ let vq = mag(v(x))*2*pi*real(frequency)
 wrdata gain160.dat vq
 
 setplot
-rusage cputime
+rusage time
 .endc
 .end

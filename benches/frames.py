@@ -189,6 +189,12 @@ def plan_wf(weights):
     ]
 
 
+def plan_wf_steep(weights):
+    # The steep set has its largest codes at the sign change, so its sweep
+    # there stands in for the zero point.
+    return [frame for frame in plan_wf(weights) if frame[3] != "zero"]
+
+
 def plan_wfsum(weights):
     # A charge before the window is removed by the clamp, so the charge comes
     # just after the first sampling instant and reaches samples 2 to 16.
@@ -214,13 +220,13 @@ def plan_stress(weights):
 
 
 WAKE_DELAY = 2e-6
-SUPPLY_EN_OFF = 0.5e-6
+SUPPLY_EN_OFF = 0.3e-6
 
 PLANS = {
     "frame": plan_frame,
     "inl": plan_inl,
     "wf": plan_wf,
-    "wf_steep": plan_wf,
+    "wf_steep": plan_wf_steep,
     "wfsum": plan_wfsum,
     "supply": plan_supply,
     "wake": plan_wake,

@@ -261,6 +261,6 @@ else
   echo "ota_loop: no step response"
   quit 1
 end
-rusage cputime
+rusage time
 .endc
 .end

@@ -50,6 +50,6 @@ wrdata stress.dat v(en) v(pad) v(vdda) v(xch.on) v(xch.op) v(xch.out) v(xch.p1b)
 + v(xch.xcore.xarray.y2_top_p) v(xch.xcsa.bbot) v(xch.xcsa.bgate) v(xch.xcsa.bhold)
 + v(xch.xcsa.boff) v(xch.xcsa.bon) v(xch.xcsa.btop) v(xch.xcsa.by1) v(xch.xcsa.by2)
 + v(xch.xcsa.gate) v(xch.xcsa.gmid) v(xch.xcsa.nmid)
-rusage cputime
+rusage time
 .endc
 .end
