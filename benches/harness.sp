@@ -21,8 +21,7 @@
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
-* digital pins, 100 ohm source, 100 ps edges
-vclk  clk_src  0 pulse(0 {vddd} 5n 100p 100p 4.9n 10n)
+* digital pins, 100 ohm source, 100 ps edges; the stimulus holds the clock
 vrst  rstn_src 0 pwl(0 0 10n 0 10.1n {vddd})
 rclk  clk_src   clk   100
 rrst  rstn_src  rstn  100

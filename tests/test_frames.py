@@ -90,6 +90,24 @@ def test_charge_source_area():
     assert np.trapezoid(values, times) == pytest.approx(0.2e-12, rel=1e-6)
 
 
+def test_two_charges_in_one_frame():
+    plan = [(20, 0.1e-12, [(0, 5e-9), (8, -4e-9)], "two")]
+    (frame,) = frames.schedule(100e-9, plan)
+    assert frame.injects == [pytest.approx(frame.window + 5e-9), pytest.approx(frame.instant(8) - 4e-9)]
+    points = frames.charge_source([frame])
+    times = np.array([t for t, _ in points])
+    values = np.array([float(v) for _, v in points])
+    assert np.trapezoid(values, times) == pytest.approx(0.2e-12, rel=1e-6)
+
+
+def test_clock_starts_before_the_first_frame():
+    start = frames.clock_start()
+    assert start > frames.LOAD_START + 100 * frames.SCK_PERIOD
+    assert frames.first_frame_start() - start >= 4 * frames.CLOCK_PERIOD - 1e-12
+    assert (start - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD == pytest.approx(
+        round((start - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD))
+
+
 def test_committed_stimulus_is_current():
     for bench in frames.PLANS:
         committed = (frames.ROOT / "benches" / "stim" / f"{bench}.sp").read_text()

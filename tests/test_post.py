@@ -28,7 +28,8 @@ def synthetic(bench, weights, pedestal=None, tau=post.FRONT_END_TAU, extra=None,
         if frame.charge:
             instants = [frame.instant(sample) for sample in range(1, 17)]
             partials = partials + (SCALE * frame.charge / 0.2e-12
-                                   * measure.partial_targets(weights, instants, frame.inject, tau, 1, damping))
+                                   * sum(measure.partial_targets(weights, instants, inject, tau, 1, damping)
+                                         for inject in frame.injects))
         if extra:
             partials = partials + extra.get(index, 0.0)
         for sample in range(1, 17):
