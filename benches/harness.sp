@@ -6,6 +6,7 @@
 .include cells/bias.spice
 .include cells/csa.spice
 .include cells/sdrv.spice
+.include cells/refhold.spice
 .include cells/ota.spice
 .include cells/cmfb.spice
 .include cells/caparray.spice

@@ -5,6 +5,7 @@ noise_blocks: output noise of the sampling drivers and output buffers, estimates
 
 .include cells/bias.spice
 .include cells/sdrv.spice
+.include cells/refhold.spice
 .include cells/outbuf.spice
 
 * KLU returns wrong noise densities, so the deck asks for Sparse 1.3.
@@ -24,12 +25,20 @@ vtota   ib_ota 0      0.4
 * Drivers, top-plate switches and arrays in phase 1
 * ----------------------------------------------------------------------------
 * Driver A follows node s, which Cc holds at the clamp level in the window;
-* a source stands in for it. Driver B buffers vclamp with its divider. The
-* top-plate switches get their boosted gate from a source, and one array of
-* 63 units stands on each top plate.
+* a source stands in for it. Driver B follows vclamp as held since the CSA
+* reset, so its hold switch is open. The top-plate switches get their boosted
+* gate from a source, and one array of 63 units stands on each top plate.
 vs      s      0      dc {3*vdd/8} ac 1
 xsda    s      out    ib_sda en vdda 0 sdrv
-xsdb    vclamp ref    ib_sdb en vdda 0 sdrv
+vrsc    rsc    0      0
+vrscb   rscb   0      {vddd}
+xhold   vclamp vhold  rsc rscb vdda 0 refhold
+xsdb    vhold  ref    ib_sdb en vdda 0 sdrv
+
+* The inductor gives the held node the level that the reset leaves on it.
+* It makes no noise and resonates with the 4 pF hold capacitor near 3 Hz, so
+* above 1 kHz the divider reaches the node only through the open switch.
+lhold   vclamp vhold  1e9
 vboost  boost  0      {vdd+3*vdd/8}
 xswp    out    boost  tp     0  sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u
 xswn    ref    boost  tn     0  sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=2.55p ps=16u pd=16u

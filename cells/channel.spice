@@ -46,7 +46,8 @@ xbias en vcmi vocm vclamp ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda vss bia
 * at each clamp would otherwise move the divider output for hundreds of ns.
 xcsa pad x s rsco rscob clpo clpob spdo spdob ref ib_csa en vdda vss csa
 xsda s      out ib_sda en vdda vss sdrv
-xsdb vclamp ref ib_sdb en vdda vss sdrv
+xhold vclamp vhold rsco rscob vdda vss refhold
+xsdb vhold  ref ib_sdb en vdda vss sdrv
 
 * integrator core
 xcore out ref vcmi vocm op on p1 p1b p1e p1eb p2 p2b cm0 cm1 cm2 cm3 cm4 cm5
