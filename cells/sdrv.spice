@@ -70,6 +70,6 @@ xaoff   vg6   enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * costs no slew current, because the array charge is still the only charge
 * moved at the phase change, and the settling at slow_cold stays within the
 * phase.
-xco     out   vss   cap_cmim w=28u l=28u                                                          $ 1.18 pF, sampled noise near 2.5 kT/C
+xco     out   vss   cap_cmim w=28u l=28u                                                          $ 1.18 pF, sampled noise near 2.6 kT/C at fast_hot
 
 .ends sdrv
