@@ -17,7 +17,7 @@ STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wak
 CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
 CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
 
-.PHONY: all setup rtl stim frame bench check test signoff mismatch crossings clean
+.PHONY: all setup rtl stim frame bench check test signoff mismatch crossings noise clean
 
 all: rtl
 
@@ -51,6 +51,10 @@ bench: setup rtl
 # 30 fixed seeds of the plateau error and the gain at typ
 mismatch: setup rtl
 	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 --out $(BUILD)/mismatch
+
+# noise budget terms of every block at each corner, estimates from .noise
+noise: setup rtl
+	$(SIGNOFF) sim $(CONFIG) csa_noise noise_blocks --corner typ,slow_cold,fast_hot --out $(BUILD)/noise
 
 # block benches at the range crossings, one run folder each
 crossings: setup rtl
