@@ -289,6 +289,29 @@ mirrors, because the bias output current alone settled in 33 ns at typ while
 the 6 pF to 9 pF of gate load was still charging (179 ns with the probe). The
 start takes 179, 252 and 143 ns at typ, slow_cold and fast_hot.
 
+2.16 Sampling driver noise
+--------------------------
+
+The first-cut driver A left 4.3 times the kT/C of its array on the top plate
+at fast_hot (658 e through the reference weights). A ``.noise`` breakdown
+showed the mirror at the same gm as the input pair, and the gain-boost
+amplifier and the tail adding about 300 e together. The pair alone gave
+2 kT/C, partly from induced gate noise, so sizing alone could not reach the
+450 e aimed for. A 1.18 pF capacitor on the driver output now lowers the noise
+bandwidth without adding slew charge, because only the array charge moves at
+a phase change. With a wider and shorter pair (200/0.35 um), a quieter gain
+boost and 160 uA in the tail, driver A reads 514 e at fast_hot. A 1.6 pF
+capacitor gave 483 e but left 0.9 mV of a 0.125 V step at the end of the
+phase at slow_cold, and degenerating the mirror gained 17 e to 27 e at the
+cost of the gain error at fast_hot; neither was kept. Driver B also passed the
+thermal noise of the vclamp divider, about 330 e, at its corner near 1 MHz.
+A new cell, refhold, samples vclamp on 4 pF while the CSA reset is closed and
+holds it through the window, so the zero-sum weights cancel it; with 2 pF the
+gate noise of the larger input pair moved the held node by about 20 e. The
+two drivers read 737 e together at fast_hot, against 1000 e before. Each
+draws about 17 uA more, and their input capacitance rose from 54 fF to 86 fF,
+which costs about 0.27 % of gain into node s.
+
 3 Measurements
 ==============
 
@@ -400,3 +423,83 @@ for the operating point only. x then starts at its rest level, s at ref and
 op and on near VOCM, and the first frame at 285 ns reads its pedestal within
 0.05 mV and its integrator steps within 0.7 mV of the next frame, about the
 spread between settled frames (debug decks of eight pedestal frames at typ).
+
+5 Noise budget
+==============
+
+The 20 ns mode noise of the channel is budgeted below term by term, in
+electrons rms at the CSA output for the reference weights. The CSA term is
+csa_noise, and the driver, OTA and buffer terms come from noise_blocks: each
+is a ``.noise`` spectrum on Sparse 1.3, integrated through the transfer of the
+16 weights where the term is sampled at every instant, or over all
+frequencies where it is sampled once in the hold, so each is an estimate from
+``.noise``. The bottom-plate kT/C (2kT Cu sum|w| on CF), the kT/CF left by the
+integrator reset and the shot noise of the 100 pA leakage are closed forms.
+The OTA transfer term is the noise that its gates carry in a transfer with a
+half-scale code (0.64 pF on each input) and CF as feedback, which each
+transfer leaves on the selected units; the hold term is its output noise
+within the band of the output buffers. The table gives run noise-1222 (``make
+noise``) on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - typ
+     - slow_cold
+     - fast_hot
+     - Budget of the plan
+   * - CSA, with its bias held
+     - 1357
+     - 1308
+     - 1422
+     - 1200
+   * - Sampling drivers and top plates
+     - 666
+     - 604
+     - 737
+     - 450
+   * - Bottom-plate kT/C of the arrays
+     - 430
+     - 395
+     - 470
+     - 400
+   * - OTA, transfers and hold
+     - 964
+     - 800
+     - 1139
+     - 300
+   * - Integrator reset on CF
+     - 228
+     - 210
+     - 249
+     - 250
+   * - Output buffers
+     - 1413
+     - 1179
+     - 1698
+     - 450
+   * - Detector leakage
+     - 9
+     - 9
+     - 9
+     - 10
+   * - Total (root sum of squares)
+     - 2334
+     - 2075
+     - 2651
+     - 1500
+
+The total reads 2651 e at fast_hot against the 1800 e that the budget allows,
+and it is pending with that figure. The plan's budget missed two terms of the
+back end by about a factor of three. The output buffers drive the 1 pF ADC
+capacitor, and the second stage and nulling resistor of a Miller buffer each
+add about kT/CL above the loop's unity-gain frequency, so the two buffers can
+reach only about 1100 e at the 0.18 uV per electron that the 0.44 V
+differential full scale leaves at the output (section 2.13). The OTA's
+input noise of 4.2 nV/rtHz, with its 1/f corner near 3 MHz where the weights
+pass most, is sampled onto the units by every transfer. Three attempts on the
+largest terms are recorded in sections 2.6, 2.13 and 2.16 (CSA 9302 e to
+1422 e, buffers 1974 e to 1698 e, drivers 1000 e to 737 e). The rest needs a
+larger signal at the back end or more current than the 1.4 mA allows, and is
+left for the model to weigh against the optimum weights.
