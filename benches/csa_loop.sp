@@ -105,10 +105,14 @@ foreach sp 0 1
 end
 
 * small-charge step, 20 ns mode at rest
+* With a print step of 0.05 ns the first step of this transient stopped on
+* the pad diode ("timestep too small") at one corner or another after small
+* netlist changes. A 1 ns print step with the same 0.05 ns largest step starts
+* at every corner.
 alterparam spdv=0
 alterparam xdrop=0
 reset
-tran 0.05n 400n 150n
+tran 1n 400n 150n 0.05n
 meas tran x0 find v(x) at=199n
 meas tran xend find v(x) at=395n
 meas tran xmin min v(x) from=200n to=395n

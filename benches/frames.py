@@ -141,9 +141,10 @@ def first_frame_start():
 
 
 def clock_start():
-    """The clock is held low through the serial load, which needs none, and
-    starts four cycles ahead of the first frame for the load request."""
-    return clock_edge(load_end() - 10e-9)
+    """The clock runs from the start. Held low through the serial load, it
+    left the CMFB unrefreshed and the clamp open, and the first frame read
+    its integrator steps 2 mV of out - ref off the next one at slow_cold."""
+    return CLOCK_DELAY
 
 
 # bench plans ---------------------------------------------------------------
@@ -235,7 +236,7 @@ def plan_stress(weights):
 
 
 WAKE_DELAY = 2e-6
-SUPPLY_EN_OFF = 0.5e-6
+SUPPLY_EN_OFF = 0.8e-6
 
 PLANS = {
     "frame": plan_frame,

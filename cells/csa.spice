@@ -95,7 +95,11 @@ xaoff   vbnc  enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * Feedback, reset and pad junction
 * ----------------------------------------------------------------------------
 xcf     in    x     cap_cmim w=32.62u l=32.62u                                                     $ 1.60 pF with perimeter
-xd1     in    vdda  dpantenna w=10u l=10u                                                          $ p+ pad junction to VDDA
+* The pad junction is the drain of an off PMOS with a 10 um x 10 um p+ area.
+* The kit's dpantenna holds a corner diode with a series resistance and no
+* capacitance, whose inner node stopped channel transients with "timestep
+* too small" at slow_cold.
+xd1     in    vdda  vdda  vdda  sg13_lv_pmos w=0.5u l=1u as=0.17p ad=100p ps=1.68u pd=40u          $ p+ pad junction to VDDA, channel off
 xrs     in    gate  x     vss   sg13_lv_nmos w=2u   l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ minimum size, little charge injection
 
 * The booster runs from rst AND en rather than from rstb. In power-down it

@@ -100,12 +100,9 @@ def test_two_charges_in_one_frame():
     assert np.trapezoid(values, times) == pytest.approx(0.2e-12, rel=1e-6)
 
 
-def test_clock_starts_before_the_first_frame():
-    start = frames.clock_start()
-    assert start > frames.LOAD_START + 100 * frames.SCK_PERIOD
-    assert frames.first_frame_start() - start >= 4 * frames.CLOCK_PERIOD - 1e-12
-    assert (start - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD == pytest.approx(
-        round((start - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD))
+def test_clock_starts_with_the_run():
+    assert frames.clock_start() == pytest.approx(frames.CLOCK_DELAY)
+    assert frames.clock_edge(frames.first_frame_start()) == pytest.approx(frames.first_frame_start())
 
 
 def test_committed_stimulus_is_current():
