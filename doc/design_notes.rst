@@ -292,25 +292,43 @@ start takes 179, 252 and 143 ns at typ, slow_cold and fast_hot.
 2.16 Sampling driver noise
 --------------------------
 
-The first-cut driver A left 4.3 times the kT/C of its array on the top plate
-at fast_hot (658 e through the reference weights). A ``.noise`` breakdown
-showed the mirror at the same gm as the input pair, and the gain-boost
-amplifier and the tail adding about 300 e together. The pair alone gave
-2 kT/C, partly from induced gate noise, so sizing alone could not reach the
-450 e aimed for. A 1.18 pF capacitor on the driver output now lowers the noise
-bandwidth without adding slew charge, because only the array charge moves at
-a phase change. With a wider and shorter pair (200/0.35 um), a quieter gain
-boost and 160 uA in the tail, driver A reads 514 e at fast_hot. A 1.6 pF
-capacitor gave 483 e but left 0.9 mV of a 0.125 V step at the end of the
-phase at slow_cold, and degenerating the mirror gained 17 e to 27 e at the
-cost of the gain error at fast_hot; neither was kept. Driver B also passed the
-thermal noise of the vclamp divider, about 330 e, at its corner near 1 MHz.
-A new cell, refhold, samples vclamp on 4 pF while the CSA reset is closed and
-holds it through the window, so the zero-sum weights cancel it; with 2 pF the
-gate noise of the larger input pair moved the held node by about 20 e. The
-two drivers read 737 e together at fast_hot, against 1000 e before. Each
-draws about 17 uA more, and their input capacitance rose from 54 fF to 86 fF,
-which costs about 0.27 % of gain into node s.
+The first-cut driver A leaves 4.3 times the kT/C of its array on the top
+plate at fast_hot (658 e through the reference weights). A ``.noise``
+breakdown showed the mirror at the same gm as the input pair, and the
+gain-boost amplifier and the tail adding about 300 e together. The pair alone
+gave 2 kT/C, partly from induced gate noise, so sizing alone could not reach
+the 450 e aimed for. A redesign with a 1.18 pF capacitor on the driver output,
+a wider and shorter pair (200/0.35 um), a quieter gain boost and 160 uA in the
+tail read 514 e for driver A and 737 e for both drivers at fast_hot. It was
+not kept: in the whole run it moved the wf row at slow_cold from 3.8 % to
+4.4 % of peak and the function row there from 11.9 % to 13.2 %, and it drew
+34 uA more, while the noise total at fast_hot fell only from 2716 e to 2651 e.
+A 1.6 pF output capacitor gave 483 e but left 0.9 mV of a 0.125 V step at the
+end of the phase at slow_cold, and degenerating the mirror gained 17 e to
+27 e at the cost of the gain error at fast_hot.
+
+Driver B also passed the thermal noise of the vclamp divider, about 330 e
+before the hold, at its corner near 1 MHz. A new cell, refhold, samples vclamp
+on 4 pF while the CSA reset is closed and holds it through the window, so the
+zero-sum weights cancel it; with 2 pF the gate noise of the input pair moved
+the held node by about 20 e. This part was kept, and driver B reads 678 e
+against 754 e at fast_hot with the first-cut driver.
+
+2.17 Pad junction and the transient
+-----------------------------------
+
+After the CSA changes the channel transients stopped at random corners with
+"timestep too small" on the pad junction (the wf deck at slow_cold at
+1.19 us, csa_loop at typ at its first step). The kit's dpantenna diode holds a
+corner diode with a 473 kohm series resistance and no capacitance, so its
+inner node is algebraic and hard to converge when the pad moves. A shunt
+conductance of 1e-12 S on every node made it worse, and a larger gmin helped
+at one corner and broke two others. The pad junction is now the drain of an
+off PMOS (gate, source and n-well at VDDA) with the same 100 um2 of p+ area,
+which the PSP junction model handles smoothly; the same wf deck then runs
+through and reads 3.79 % against 3.85 % of peak. csa_loop also takes its
+step transient with a 1 ns print step and a 0.05 ns largest step, which starts
+at every corner where a 0.05 ns print step did not.
 
 3 Measurements
 ==============
