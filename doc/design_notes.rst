@@ -101,31 +101,23 @@ before the next frame.
 With this fix the wake row reads 0.001 %, 0.012 % and 0.036 % at typ,
 slow_cold and fast_hot (run ci-1221), down from 3.2 % at typ.
 
-2.5 Open problems of the first cut
-----------------------------------
+2.5 Open problems
+-----------------
 
-The problems below are known and not yet mended. None of them fails a row in
-run ci-1221 except the INL at slow_cold, which is pending.
+The problems below are known and not yet mended. Each pending row of
+``signoff/pending`` names its own.
 
-* The sampling drivers have a gain error of about -1.2 %, and a phase margin
-  of 51 degrees with a 0.2 pF load in their own bench.
-* The integrator OTA has 45 dB to 51 dB of loop gain against the 55 dB aimed
-  for, and its closed-loop time constant is 1.42 ns at slow_cold. Its output
-  branches were lengthened for margin and no longer hold a minimum-length
-  device in power-down; the power-down row is still met (0.50 uA at fast_hot).
+* The sampling drivers have a gain error of about -1.2 %, shared by both.
 * The beta multiplier gives 6.7 uA, 10 uA and 14.9 uA at slow_cold, typ and
   fast_hot, so every block runs at two thirds of its current at slow_cold.
-* vclamp and vcmi are fixed fractions of VDDA, so s swings down to 0.15 V at
-  1.08 V instead of 0.2 V.
-* The bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices.
-* signoff notes that the operating point of the wf, inl and frame decks
-  converged only through ngspice's transient fallback at some corner. Each of
-  these decks spends 500 ns on the serial weight load before its first frame,
-  and the pedestal frames repeat within 0.1 mV, but no node set has been
-  written yet.
-* The csa_loop deck stopped at its first step ("timestep too small") after
-  small changes to the CSA netlist in the hands of two designers; it runs at
-  every corner as committed.
+* vclamp and vcmi are fixed fractions of VDDA, so s swings down to 0.18 V at
+  1.08 V with 0.4 pC in the 160 ns mode, 17 mV above driver A's floor.
+* vcmi is an rppd tap with 6 pF, which the bottom plates pump by about 30 mV
+  in every window and which settles with about 400 ns (section 2.18).
+* The gates of the main bootstrapped switches reach 1.5 V to 2.2 V above the
+  bulk at fast_hot (stress bench, switch_vgb_v); no terminal pair is
+  concerned, and no reliability figure exists for it.
+* csa_loop's transient starts only with a 1 ns print step (section 2.17).
 
 2.6 Bias noise of the CSA
 -------------------------
@@ -441,6 +433,8 @@ for the operating point only. x then starts at its rest level, s at ref and
 op and on near VOCM, and the first frame at 285 ns reads its pedestal within
 0.05 mV and its integrator steps within 0.7 mV of the next frame, about the
 spread between settled frames (debug decks of eight pedestal frames at typ).
+Holding the clock low through the serial load, to save its timepoints, left
+the CMFB unrefreshed and the clamp open, and was dropped again.
 
 5 Noise budget
 ==============
