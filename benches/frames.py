@@ -236,7 +236,7 @@ def plan_stress(weights):
 
 
 WAKE_DELAY = 2e-6
-SUPPLY_EN_OFF = 0.8e-6
+SUPPLY_EN_OFF = 1.0e-6
 
 PLANS = {
     "frame": plan_frame,
