@@ -7,6 +7,9 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/shaper.toml
 CORNER  ?= typ
 BUILD   := build
+# Four ngspice runs at a time: eight at once slow each run by about a fifth
+# through the shared caches, and CPU time is what the runs are held to.
+JOBS    ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 COSIM   := $(BUILD)/rtl/seq_cosim.vvp
@@ -68,7 +71,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup rtl
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 check: test signoff
 

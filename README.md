@@ -17,10 +17,14 @@ power-pulsed through its EN pin.
 ```
  pad 20 pF --+-- csa -- x --||Cc-- s -- sdrv A -- out --+                +-- outbuf P -- OUTP --| 1 pF
  100 pA      |   Cf 1.6 pF         |clamp               +-- caparray ---+ ota + cmfb
- charge in   |                   ref +-- sdrv B -- ref --+    P and N    +-- outbuf N -- OUTN --| 1 pF
+ charge in   |      VCLAMP -- refhold -- sdrv B -- ref --+    P and N    +-- outbuf N -- OUTN --| 1 pF
              bias (beta multiplier, start-up, EN) -- 10 uA currents, VCMI, VOCM, VCLAMP
  CLK, SPEED, START, sck/sdi/sload -- sequencer (SystemVerilog, d_cosim) -- phasegen -- switch gates
 ```
+
+The CSA holds every bias gate on a capacitor through the window, so bias
+noise is frozen within a frame and cancelled by the zero-sum weights. refhold
+holds the clamp level in the same way for driver B.
 
 ## Pins
 
@@ -41,56 +45,65 @@ The pins of the `channel` subcircuit are listed below.
 
 ## Results
 
-The figures below come from one run, named here **ci-1221**: `bash .ci/run` on
-a clean clone of commit e2ce902 with an empty HOME, on 2026-12-21, which ended
-in `SIGNOFF OPEN` with exit 0. A second clean-clone run, on commit a93eb1d,
-gave the same figures. Every figure is from the schematic with
-estimated wire loads; no block is drawn or extracted yet, although the
-specification asks for the extracted core on the rows marked (x). The limits
+The figures below come from run **full-1222**: `signoff run signoff/shaper.toml
+-j 4` in the work tree on commit 7bdedff, on 2026-12-22, with other runs beside
+it. Every figure is from the schematic with estimated wire loads; no block is
+drawn or extracted yet, although the specification asks for the extracted core
+on the rows marked (x). Two benches changed after that run and were run singly
+on commit a7f5f4a: bias_start (no detector on its pad) read 294, 497 and 229 ns
+at typ, slow_cold and fast_hot, and supply (1 us of power-down before the
+current is read) read 0.57 uA of power-down current at fast_hot. A clean-clone
+run of `.ci/run` on the final commit was not made before the stop. The limits
 are the specification's, and every unmet row is in `signoff/pending`.
 
-| Row | Limit | typ | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 2.02 | | | met |
-| function: gain spread, both modes | 15 % | 2.02 | 13.32 | 9.04 | met |
-| wf_error: WF error over injection time (x) | 5 % of peak | 1.75 | 3.42 | 0.75 | met, schematic |
-| wf_error_mismatch: plateau error, 5 seeds at typ (x) | 5 % of peak | 0.50 to 1.04 | | | met, schematic |
-| inl (x) | 0.5 % of 0.4 pC | 0.217 | 0.746 | 0.216 | unmet at slow_cold, pending |
-| inl_stretch | 0.1 % of 0.4 pC | 0.217 | 0.746 | 0.216 | stretch, unmet |
-| wake: gain 2 us after enable | 1 % | 0.001 | 0.012 | 0.036 | met |
-| iactive: mean supply current over a frame | 1400 uA | 1247 | | | met |
-| ipd: analog power-down current | 2 uA | | | 0.50 | met |
-| ota_pm: OTA differential margin (x) | 55 deg | 58.7 | 59.9 | 56.1 | met, schematic |
-| ota_cm_pm: CMFB loop margin (x) | 45 deg | 72.9 | 71.0 | 72.5 | met, schematic |
-| csa_pm: CSA loop margin | 55 deg | 72.7 | 72.2 | 72.5 | met |
-| buf_pm: output buffer margin | 55 deg | 66.9 | 69.2 | 62.1 | met |
-| bias_start: start-up after ramp and enable | 1000 ns | 980 | 983 | 977 | met |
-| enc20, enc160, gain_agree | | | | | model not built, pending |
-| seq_bench, seq_reset, seq_current, seq_routing, slacks | | | | | sequencer bench and flow not built, pending |
-| active_total (goal) | 1400 uA | | | | needs seq_current, pending |
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function_typ: gain error, both modes | 3 % | 1.94 | | |
+| function: gain spread, both modes | 15 % | 1.94 | 12.0 | 9.33 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.10 | 3.79 | 1.91 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.85 | 4.07 | 2.42 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.95 | | |
+| inl (x) | 0.5 % of 0.4 pC | 0.165 | 0.264 | 0.113 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.165 | 0.264 | 0.113 |
+| wake: gain 2 us after enable | 1 % | 0.077 | 0.597 | 0.068 |
+| iactive: mean supply current over a frame | 1400 uA | 1294 | | |
+| ipd: analog power-down current | 2 uA | | | 0.57 (single run) |
+| ota_pm: OTA differential margin (x) | 55 deg | 66.7 | 66.4 | 66.0 |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 71.1 | 73.2 | 70.5 |
+| csa_pm: CSA loop margin | 55 deg | 64.2 | 64.6 | 64.0 |
+| buf_pm: output buffer margin | 55 deg | 67.5 | 66.3 | 62.9 |
+| bias_start: latest of three cases | 1000 ns | 294 | 497 | 229 (single runs) |
+| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 | 1319 | 1437 |
+| gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.39 (pending) |
+| enc20, enc160, gain_agree | | | | model not built, pending |
+| seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | | | sequencer bench and flow not built, pending |
 
-The 20 ns mode and 160 ns mode gain errors at typ are -2.02 % and +0.40 %.
-At slow_cold they are -13.3 % and -0.7 %. The wcs capacitor corner alone,
-with a 10 % larger Cf, should lower both by about 9 %; why the two modes
-differ by 12.6 % there has not been analysed yet.
+The noise budget of the 20 ns mode (design notes, section 5, run noise-1222:
+`make noise` on commit 8fa4ee5 with the driver of that commit; the driver was
+then set back, which gives 944 e for the drivers) totals 2716 e at fast_hot
+against the 1800 e aimed for, and is pending. Thirty mismatch seeds of wfsum
+at typ (`make mismatch`, run mm-1222 on commit 7bdedff) read a plateau error of
+0.69 % mean, 0.28 % sigma and 1.33 % worst, and a gain error of 2.06 % mean,
+1.29 % sigma and 4.96 % worst.
 
-The run took 28.7 minutes on 8 cores and 180 CPU minutes. The single-threaded
-ngspice run times of ci-1221 are listed below in minutes. Both exceed the
-targets of 150 CPU minutes for a whole run and 8 minutes for the longest deck,
-which stands in `signoff/pending`.
+The CPU minutes of each single-threaded ngspice run of full-1222 are listed
+below (ngspice's analysis time for the channel decks, wall time for the short
+loop decks). The whole run took 80.9 CPU minutes against the 60 aimed for,
+and is pending as cpu_budget.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 10.4 | 10.9 | 10.5 |
-| wf | 14.0 | 14.7 | 13.9 |
-| wfsum (5 seeds at typ) | 3.9 each | | |
-| inl | 14.2 | 14.6 | 14.4 |
-| wake | 11.3 | 11.3 | 10.8 |
-| supply | 4.6 | | 4.7 |
-| csa_loop | 0.2 | 0.2 | 0.2 |
-| ota_loop | 0.2 | 0.2 | 0.3 |
-| buf_loop | 0.1 | 0.1 | 0.1 |
-| bias_start | 0.1 | 0.1 | 0.1 |
+| frame | 5.9 | 5.8 | 5.9 |
+| inl | 4.2 | 4.1 | 4.3 |
+| wake | 4.8 | 4.4 | 4.8 |
+| wf | 2.9 | 2.7 | 2.9 |
+| wf_steep | 2.9 | 2.7 | 2.8 |
+| wfsum (5 samples at typ) | 2.1 each | | |
+| supply | 2.2 | | 2.1 |
+| stress | | | 1.4 |
+| bias_start | 0.5 | 0.7 | 0.5 |
+| csa_loop, ota_loop, buf_loop, csa_noise | 0.5 or less | | |
+| planted fault (buf_loop) | 0.1 | 0.1 | 0.1 |
 
 ## Tools
 
@@ -104,15 +117,17 @@ limits. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
 
 Two commands do all the set-up on a fresh machine of this kind:
 
-    make frame      # the frame bench at typ: five frames of the whole channel
+    make frame      # the frame bench at typ: four frames of the whole channel
     make check      # tests, then the whole sign-off run
 
 `make frame` prints the frame bench's figures: the gain error in each mode,
-the pedestals and the full-scale output. It takes about 11 minutes.
+the pedestals and the full-scale output. It takes about 6 CPU minutes.
 
 `make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
 `make stim` rewrites the generated stimulus in `benches/stim/` from
-`weights/reference.txt`.
+`weights/reference.txt` and `weights/steep.txt`. `make noise` runs the noise
+budget benches at three corners, `make mismatch` 30 seeds of wfsum at typ,
+and `make crossings` the block benches at the range crossings.
 
 ## Contents
 
