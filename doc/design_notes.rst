@@ -322,6 +322,22 @@ through and reads 3.79 % against 3.85 % of peak. csa_loop also takes its
 step transient with a 1 ns print step and a 0.05 ns largest step, which starts
 at every corner where a 0.05 ns print step did not.
 
+2.18 Wake at slow_cold and the solver
+-------------------------------------
+
+The wake row read 0.58 % at slow_cold against 0.012 % in run ci-1221. Debug
+copies of the wake deck showed vcmi overshooting to 0.327 V after enable and
+returning with a time constant of about 400 ns (rppd string and 6 pF). The
+parked bottom plates then pump it by about 30 mV in every window, and its level
+at each frame start still falls by about 8 mV a frame, so the first frame after
+idle runs on a different vcmi from the frames after it. With vcmi held by an
+ideal source and the default solver (reltol 1e-3, trtol 1) the row read
+0.002 % against 0.23 % with the real vcmi. About 0.35 points of the 0.58 %
+come from the channel solver setting of section 4.3 (reltol 2e-3, trtol 7),
+which was checked on wf and inl at typ only; for this row it reads high. The
+array, CMFB and CSA changes were each swapped back in turn and are not the
+cause. A buffered vcmi of 10 uA to 20 uA is the fix and was not finished.
+
 3 Measurements
 ==============
 

@@ -135,7 +135,7 @@ The findings are listed in the table below.
 The first whole channel (run ci-1221) was read at a design review, and four of
 its findings were measured on the schematic at the time. Each finding below
 carries its failing case, the fix taken and the bench or run that now covers
-it. Figures name their runs; section 6 of the README lists the runs.
+it. Figures name their runs, which the README lists.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +214,7 @@ it. Figures name their runs; section 6 of the README lists the runs.
      - serious
      - trtol restored, reltol 2e-3, a faster serial load, a reset-state
        operating point and fewer frames per deck (design notes 4.3, 4.4).
-     - cpu_min of every channel bench, README section 6
+     - cpu_min of every channel bench, README results; still pending
    * - D10
      - Bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices, with no
        measure of which terminal pair sees it.
