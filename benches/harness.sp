@@ -22,7 +22,7 @@
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
-* digital pins, 100 ohm source, 100 ps edges; the stimulus holds the clock
+* digital pins, 100 ohm source; the stimulus holds the clock and the pin edges
 vrst  rstn_src 0 pwl(0 0 10n 0 10.1n {vddd})
 rclk  clk_src   clk   100
 rrst  rstn_src  rstn  100
