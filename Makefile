@@ -61,11 +61,11 @@ noise: setup rtl
 
 # block benches at the range crossings, one run folder each
 crossings: setup rtl
-	@for crossing in $(CROSSINGS); do \
+	@status=0; for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
-	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) --corner $$corner --at $$at \
-	        --out $(BUILD)/crossings/$$corner-$${at%%=*}$${at#*=} || exit 1; \
-	done
+	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) -j 2 --corner $$corner --at $$at \
+	        --out $(BUILD)/crossings/$$corner-$${at%%=*}$${at#*=} || status=1; \
+	done; exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ csa_loop: CSA loop gain in the window state with the detector and its sampling l
 .include cells/csa.spice
 .include cells/sdrv.spice
 .include cells/bias.spice
-.option method=gear reltol=1e-4 rshunt=1e13
+.option method=gear reltol=1e-4
 
 .param spdv=0 xdrop=0
 
@@ -52,23 +52,26 @@ cdet    pad    det    20p
 vdet    det    0      dc 0 ac 1 pulse(0 5m 200n 0.1n 0.1n 1 2)
 ileak   0      pad    100p
 
-* 1 GH across Cf carries the leakage, xdrop sets x below the rest level.
-* Each holding inductor has 1 Tohm beside it and every node has rshunt,
-* because without them the first time step of the transient stalls at some
-* corners. Over the 200 ns step window the inductors carry no signal charge.
-lfb     pad    xl     1e9
-rfb     pad    xl     1e12
+* Each DC path is a resistor with an AC value of 1e15 ohm, so it sets the rest
+* levels in the operating points and is open in the AC runs. Inductors of 1 GH
+* did the same, but their stiffness stopped the first time step of the
+* transient at one corner or another. The paths of x, s and the band plate
+* open by switches before the step, as the clamp and reset do in a frame.
+vhold   hold   0      dc 1 pulse(1 0 150n 1n 1n 1 2)
+.model  swhold sw vt=0.5 vh=0 ron=1 roff=1e15
+rfb     pad    xf     1k ac=1e15
+sfb     xf     xl     hold 0 swhold
 vdrop   xl     x      {xdrop}
-ls      s      vclamp 1e9
-rs      s      vclamp 1e12
+rs      s      sf     1k ac=1e15
+ss      sf     vclamp hold 0 swhold
+rhband  vdda   bandf  1k ac=1e15
+shband  bandf  xcsa.band hold 0 swhold
 
-* Bias gates held through the window. These inductors have no resistor
-* beside them, because with one the transient stalled at its first step.
-lhsink  ib_csa     xcsa.ibh    1e9
-lhload  xcsa.vbp   xcsa.vbph   1e9
-lhcasc  xcsa.vbpc  xcsa.vbpch  1e9
-lhfold  xcsa.vref  xcsa.vrefh  1e9
-lhband  vdda       xcsa.band   1e9
+* bias gates held through the window
+rhsink  ib_csa     xcsa.ibh    1k ac=1e15
+rhload  xcsa.vbp   xcsa.vbph   1k ac=1e15
+rhcasc  xcsa.vbpc  xcsa.vbpch  1k ac=1e15
+rhfold  xcsa.vref  xcsa.vrefh  1k ac=1e15
 
 .control
 set num_threads=1
@@ -105,10 +108,6 @@ foreach sp 0 1
 end
 
 * small-charge step, 20 ns mode at rest
-* With a print step of 0.05 ns the first step of this transient stopped on
-* the pad diode ("timestep too small") at one corner or another after small
-* netlist changes. A 1 ns print step with the same 0.05 ns largest step starts
-* at every corner.
 alterparam spdv=0
 alterparam xdrop=0
 reset

@@ -117,7 +117,6 @@ The problems below are known and not yet mended. Each pending row of
 * The gates of the main bootstrapped switches reach 1.5 V to 2.2 V above the
   bulk at fast_hot (stress bench, switch_vgb_v); no terminal pair is
   concerned, and no reliability figure exists for it.
-* csa_loop's transient starts only with a 1 ns print step (section 2.17).
 
 2.6 Bias noise of the CSA
 -------------------------
@@ -318,9 +317,19 @@ conductance of 1e-12 S on every node made it worse, and a larger gmin helped
 at one corner and broke two others. The pad junction is now the drain of an
 off PMOS (gate, source and n-well at VDDA) with the same 100 um2 of p+ area,
 which the PSP junction model handles smoothly; the same wf deck then runs
-through and reads 3.79 % against 3.85 % of peak. csa_loop also takes its
-step transient with a 1 ns print step and a 0.05 ns largest step, which starts
-at every corner where a 0.05 ns print step did not.
+through and reads 3.79 % against 3.85 % of peak.
+
+csa_loop held x, s, the band plate and the held bias gates at their rest
+levels with 1 GH inductors, which are shorts for the operating point and open
+in the AC run. Its step transient still stopped at its first time step at
+slow_cold and 85 C ("timestep too small", node vdda) in the crossings run,
+because an inductance of 1e9 H over a step of 1e-20 s puts terms near 1e29
+into the matrix. Each of these paths is now a resistor with an AC value of
+1e15 ohm (ngspice's ``ac=`` parameter), and the paths of x, s and the band
+plate open by switches at 150 ns, before the step. The phase margin is
+unchanged (64.2, 64.6 and 64.0 degrees at typ, slow_cold and fast_hot), and
+the transient now starts at the three corners and at both range crossings
+(single runs after the change).
 
 2.18 Wake at slow_cold and the solver
 -------------------------------------
@@ -452,6 +461,43 @@ spread between settled frames (debug decks of eight pedestal frames at typ).
 Holding the clock low through the serial load, to save its timepoints, left
 the CMFB unrefreshed and the clamp open, and was dropped again.
 
+4.5 Pin edges
+-------------
+
+In the 160 ns mode a frame took 4.4 timepoints per nanosecond although
+nothing but the clock moved. Each corner of a 0.1 ns source edge is a
+breakpoint that restarts the time step at a tenth of the last one, so every
+clock edge cost about 16 timepoints. The clock now has 1 ns edges and the
+other pins 0.5 ns edges, each centred on its former time. The frame deck at
+typ then took 28146 timepoints and 5.40 CPU minutes against 32903 and 6.25
+(debug runs frame-e1 and frame-base, run side by side). The table below gives
+the frame figures of both runs. The speed change figure fell from 0.42 % to
+0.05 %, and its cause was not analysed. A largest time step of 5 ns in place
+of the 1 ns print step saved 4 % more but moved the 20 ns mode gain error by
+0.2 points, so it was not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at typ
+     - 0.1 ns edges
+     - 1 ns and 0.5 ns edges
+   * - gain error, 20 ns mode (%)
+     - -1.045
+     - -1.036
+   * - gain error, 160 ns mode (%)
+     - -1.938
+     - -1.993
+   * - speed change (%)
+     - 0.423
+     - 0.049
+   * - pedestal, 160 ns mode (mV)
+     - 0.442
+     - 0.076
+   * - CPU minutes
+     - 6.25
+     - 5.40
+
 5 Noise budget
 ==============
 
@@ -466,8 +512,9 @@ integrator reset and the shot noise of the 100 pA leakage are closed forms.
 The OTA transfer term is the noise that its gates carry in a transfer with a
 half-scale code (0.64 pF on each input) and CF as feedback, which each
 transfer leaves on the selected units; the hold term is its output noise
-within the band of the output buffers. The table gives run noise-1222 (``make
-noise``) on the schematic.
+within the band of the output buffers. The table gives run noise-1222b (``make
+noise`` on the schematic of the channel as committed, with the first-cut
+sampling drivers of section 2.16).
 
 .. list-table::
    :header-rows: 1
@@ -478,14 +525,14 @@ noise``) on the schematic.
      - fast_hot
      - Budget of the plan
    * - CSA, with its bias held
-     - 1357
-     - 1308
-     - 1422
+     - 1371
+     - 1319
+     - 1437
      - 1200
    * - Sampling drivers and top plates
-     - 666
-     - 604
-     - 737
+     - 862
+     - 785
+     - 944
      - 450
    * - Bottom-plate kT/C of the arrays
      - 430
@@ -513,12 +560,12 @@ noise``) on the schematic.
      - 9
      - 10
    * - Total (root sum of squares)
-     - 2334
-     - 2075
-     - 2651
+     - 2405
+     - 2142
+     - 2724
      - 1500
 
-The total reads 2651 e at fast_hot against the 1800 e that the budget allows,
+The total reads 2724 e at fast_hot against the 1800 e that the budget allows,
 and it is pending with that figure. The plan's budget missed two terms of the
 back end by about a factor of three. The output buffers drive the 1 pF ADC
 capacitor, and the second stage and nulling resistor of a Miller buffer each
@@ -528,6 +575,67 @@ differential full scale leaves at the output (section 2.13). The OTA's
 input noise of 4.2 nV/rtHz, with its 1/f corner near 3 MHz where the weights
 pass most, is sampled onto the units by every transfer. Three attempts on the
 largest terms are recorded in sections 2.6, 2.13 and 2.16 (CSA 9302 e to
-1422 e, buffers 1974 e to 1698 e, drivers 1000 e to 737 e). The rest needs a
-larger signal at the back end or more current than the 1.4 mA allows, and is
-left for the model to weigh against the optimum weights.
+1437 e, buffers 1974 e to 1698 e, drivers 1000 e to 737 e in a redesign that
+was not kept). The rest needs a larger signal at the back end or more current
+than the 1.4 mA allows. With these terms the 2000 e row of the specification
+is out of reach at fast_hot for the reference weights, and the model will
+show how much the optimum weights recover.
+
+6 Range crossings
+=================
+
+``make crossings`` runs frame, inl and the three loop benches at the slow
+corner at 85 C and at the fast corner at -20 C, where the process and the
+temperature pull against each other. The table below gives its two runs on
+the schematic (build/crossings, on the commit with 1 ns clock edges). The
+first run of the slow crossing stopped csa_loop at its first time step, which
+led to the change of section 2.17; its csa_pm figures come from single runs
+of csa_loop after that change. Every figure meets its row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, 1.08 V, 85 C
+     - fast, 1.32 V, -20 C
+     - Limit
+   * - function, gain error (%)
+     - 12.08
+     - 10.85
+     - 15
+   * - gain error, 20 ns mode (%)
+     - -12.08
+     - 10.85
+     -
+   * - gain error, 160 ns mode (%)
+     - -11.29
+     - 9.47
+     -
+   * - speed change (%)
+     - 0.27
+     - 0.13
+     -
+   * - lowest s in the 160 ns mode (V)
+     - 0.176
+     - 0.218
+     -
+   * - inl (% of 0.4 pC)
+     - 0.335
+     - 0.081
+     - 0.5
+   * - ota_pm (degrees)
+     - 67.4
+     - 65.8
+     - 55
+   * - ota_cm_pm (degrees)
+     - 72.3
+     - 69.7
+     - 45
+   * - buf_pm (degrees)
+     - 64.8
+     - 66.7
+     - 55
+   * - csa_pm (degrees)
+     - 64.4
+     - 64.4
+     - 55
