@@ -586,11 +586,13 @@ show how much the optimum weights recover.
 
 ``make crossings`` runs frame, inl and the three loop benches at the slow
 corner at 85 C and at the fast corner at -20 C, where the process and the
-temperature pull against each other. The table below gives its two runs on
-the schematic (build/crossings, on the commit with 1 ns clock edges). The
-first run of the slow crossing stopped csa_loop at its first time step, which
-led to the change of section 2.17; its csa_pm figures come from single runs
-of csa_loop after that change. Every figure meets its row.
+temperature pull against each other. The table below gives its runs on the
+schematic (build/crossings, on the commit with 1 ns clock edges). In the slow
+crossing csa_loop stopped at its first time step, which led to the change of
+section 2.17, and the target then ended without the fast crossing. It now runs
+every crossing and fails at the end. The fast crossing's benches were run by
+the same ``signoff sim`` command by hand, and the csa_pm figures of both come
+from single runs of csa_loop after the change. Every figure meets its row.
 
 .. list-table::
    :header-rows: 1
