@@ -476,6 +476,16 @@ the frame figures of both runs. The speed change figure fell from 0.42 % to
 of the 1 ns print step saved 4 % more but moved the 20 ns mode gain error by
 0.2 points, so it was not kept.
 
+In the whole run ci-1222b the softer edges moved the other figures too: inl
+at slow_cold from 0.264 % to 0.309 %, wf at typ from 1.10 % to 0.40 % and at
+slow_cold from 3.79 % to 3.37 % of peak, wake at slow_cold from 0.60 % to
+0.25 %, and ipd at fast_hot from 0.57 uA to 1.37 uA (against runs full-1222
+and the single supply run before the change). The whole run took 71.9 CPU
+minutes with nothing beside it, and its longest deck 4.81. The commit before
+it, with the same channel decks, read 102.7 CPU minutes beside other runs
+(ci-1222a, up to 14 ngspice runs on 8 cores in its first minutes), so the CPU
+figures hold only for a machine that runs nothing else.
+
 .. list-table::
    :header-rows: 1
 

@@ -45,65 +45,65 @@ The pins of the `channel` subcircuit are listed below.
 
 ## Results
 
-The figures below come from run **full-1222**: `signoff run signoff/shaper.toml
--j 4` in the work tree on commit 7bdedff, on 2026-12-22, with other runs beside
-it. Every figure is from the schematic with estimated wire loads; no block is
-drawn or extracted yet, although the specification asks for the extracted core
-on the rows marked (x). Two benches changed after that run and were run singly
-on commit a7f5f4a: bias_start (no detector on its pad) read 294, 497 and 229 ns
-at typ, slow_cold and fast_hot, and supply (1 us of power-down before the
-current is read) read 0.57 uA of power-down current at fast_hot. A clean-clone
-run of `.ci/run` on the final commit was not made before the stop. The limits
-are the specification's, and every unmet row is in `signoff/pending`.
+The figures below come from run **ci-1222b**: `.ci/run` on a clean clone of
+commit 1501385 with an empty HOME, on 2026-12-22, with no other run beside it.
+It ended in SIGNOFF OPEN. Every figure is from the schematic with estimated
+wire loads; no block is drawn or extracted yet, although the specification
+asks for the extracted core on the rows marked (x). The limits are the
+specification's, and every unmet row is in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 1.94 | | |
-| function: gain spread, both modes | 15 % | 1.94 | 12.0 | 9.33 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.10 | 3.79 | 1.91 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.85 | 4.07 | 2.42 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.95 | | |
-| inl (x) | 0.5 % of 0.4 pC | 0.165 | 0.264 | 0.113 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.165 | 0.264 | 0.113 |
-| wake: gain 2 us after enable | 1 % | 0.077 | 0.597 | 0.068 |
+| function_typ: gain error, both modes | 3 % | 2.01 | | |
+| function: gain spread, both modes | 15 % | 2.01 | 12.0 | 9.29 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 0.40 | 3.37 | 2.00 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.20 | 3.88 | 2.47 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.14 to 0.50 | | |
+| inl (x) | 0.5 % of 0.4 pC | 0.137 | 0.309 | 0.128 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.137 | 0.309 | 0.128 |
+| wake: gain 2 us after enable | 1 % | 0.017 | 0.252 | 0.072 |
 | iactive: mean supply current over a frame | 1400 uA | 1294 | | |
-| ipd: analog power-down current | 2 uA | | | 0.57 (single run) |
+| ipd: analog power-down current | 2 uA | | | 1.37 |
 | ota_pm: OTA differential margin (x) | 55 deg | 66.7 | 66.4 | 66.0 |
 | ota_cm_pm: CMFB loop margin (x) | 45 deg | 71.1 | 73.2 | 70.5 |
 | csa_pm: CSA loop margin | 55 deg | 64.2 | 64.6 | 64.0 |
 | buf_pm: output buffer margin | 55 deg | 67.5 | 66.3 | 62.9 |
-| bias_start: latest of three cases | 1000 ns | 294 | 497 | 229 (single runs) |
+| bias_start: latest of three cases | 1000 ns | 295 | 497 | 229 |
 | csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 | 1319 | 1437 |
 | gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.39 (pending) |
 | enc20, enc160, gain_agree | | | | model not built, pending |
 | seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | | | sequencer bench and flow not built, pending |
 
-The noise budget of the 20 ns mode (design notes, section 5, run noise-1222:
-`make noise` on commit 8fa4ee5 with the driver of that commit; the driver was
-then set back, which gives 944 e for the drivers) totals 2716 e at fast_hot
-against the 1800 e aimed for, and is pending. Thirty mismatch seeds of wfsum
-at typ (`make mismatch`, run mm-1222 on commit 7bdedff) read a plateau error of
-0.69 % mean, 0.28 % sigma and 1.33 % worst, and a gain error of 2.06 % mean,
-1.29 % sigma and 4.96 % worst.
+The range crossings (`make crossings`, design notes section 6) meet every
+row: function 12.1 % and 10.9 %, inl 0.335 % and 0.081 %, and every loop
+above 64 degrees at the slow corner at 85 C and the fast corner at -20 C.
 
-The CPU minutes of each single-threaded ngspice run of full-1222 are listed
+The noise budget of the 20 ns mode (design notes, section 5, run noise-1222b:
+`make noise` on commit d7995f3) totals 2724 e at fast_hot against the 1800 e
+aimed for, and is pending. These estimates from `.noise` put the 2000 e row
+of the specification out of reach with the reference weights. Thirty
+mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222 on commit
+7bdedff) read a plateau error of 0.69 % mean, 0.28 % sigma and 1.33 % worst,
+and a gain error of 2.06 % mean, 1.29 % sigma and 4.96 % worst.
+
+The CPU minutes of each single-threaded ngspice run of ci-1222b are listed
 below (ngspice's analysis time for the channel decks, wall time for the short
-loop decks). The whole run took 80.9 CPU minutes against the 60 aimed for,
-and is pending as cpu_budget.
+loop decks). The whole run took 71.9 CPU minutes against the 60 aimed for,
+and is pending as cpu_budget; its longest deck, frame at typ, took 4.81.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 5.9 | 5.8 | 5.9 |
-| inl | 4.2 | 4.1 | 4.3 |
-| wake | 4.8 | 4.4 | 4.8 |
-| wf | 2.9 | 2.7 | 2.9 |
-| wf_steep | 2.9 | 2.7 | 2.8 |
-| wfsum (5 samples at typ) | 2.1 each | | |
-| supply | 2.2 | | 2.1 |
-| stress | | | 1.4 |
-| bias_start | 0.5 | 0.7 | 0.5 |
-| csa_loop, ota_loop, buf_loop, csa_noise | 0.5 or less | | |
-| planted fault (buf_loop) | 0.1 | 0.1 | 0.1 |
+| frame | 4.81 | 4.62 | 4.71 |
+| wake | 4.15 | 4.31 | 4.52 |
+| inl | 3.75 | 3.71 | 3.72 |
+| wf | 2.79 | 2.81 | 2.89 |
+| wf_steep | 2.36 | 2.31 | 2.30 |
+| wfsum (5 samples at typ) | 1.76 to 2.13 | | |
+| supply | 2.23 | | 2.21 |
+| stress | | | 1.18 |
+| bias_start | 0.43 | 0.47 | 0.39 |
+| csa_loop, ota_loop, buf_loop, csa_noise | 0.45 or less | | |
+| planted fault (buf_loop) | 0.05 | 0.06 | 0.05 |
 
 ## Tools
 
@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine of this kind:
     make check      # tests, then the whole sign-off run
 
 `make frame` prints the frame bench's figures: the gain error in each mode,
-the pedestals and the full-scale output. It takes about 6 CPU minutes.
+the pedestals and the full-scale output. It takes about 5 CPU minutes.
 
 `make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
 `make stim` rewrites the generated stimulus in `benches/stim/` from
