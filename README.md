@@ -89,7 +89,9 @@ and a gain error of 2.06 % mean, 1.29 % sigma and 4.96 % worst.
 The CPU minutes of each single-threaded ngspice run of ci-1222b are listed
 below (ngspice's analysis time for the channel decks, wall time for the short
 loop decks). The whole run took 71.9 CPU minutes against the 60 aimed for,
-and is pending as cpu_budget; its longest deck, frame at typ, took 4.81.
+and is pending as cpu_budget; its longest deck, frame at typ, took 4.81. A
+second clean-clone run on commit 8be43b7 (ci-1222c, which changed only these
+records) gave the same figures in 66.4 CPU minutes, longest deck 4.71.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
