@@ -55,8 +55,8 @@ ileak   0      pad    100p
 * Each DC path is a resistor with an AC value of 1e15 ohm, so it sets the rest
 * levels in the operating points and is open in the AC runs. Inductors of 1 GH
 * did the same, but their stiffness stopped the first time step of the
-* transient at one corner or another. The paths of x, s and the band plate
-* open by switches before the step, as the clamp and reset do in a frame.
+* transient at one corner or another. Every path opens by a switch before the
+* step, as the clamp, reset and bias samplers do in a frame.
 vhold   hold   0      dc 1 pulse(1 0 150n 1n 1n 1 2)
 .model  swhold sw vt=0.5 vh=0 ron=1 roff=1e15
 rfb     pad    xf     1k ac=1e15
@@ -68,10 +68,14 @@ rhband  vdda   bandf  1k ac=1e15
 shband  bandf  xcsa.band hold 0 swhold
 
 * bias gates held through the window
-rhsink  ib_csa     xcsa.ibh    1k ac=1e15
-rhload  xcsa.vbp   xcsa.vbph   1k ac=1e15
-rhcasc  xcsa.vbpc  xcsa.vbpch  1k ac=1e15
-rhfold  xcsa.vref  xcsa.vrefh  1k ac=1e15
+rhsink  ib_csa     sinkf       1k ac=1e15
+shsink  sinkf      xcsa.ibh    hold 0 swhold
+rhload  xcsa.vbp   loadf       1k ac=1e15
+shload  loadf      xcsa.vbph   hold 0 swhold
+rhcasc  xcsa.vbpc  cascf       1k ac=1e15
+shcasc  cascf      xcsa.vbpch  hold 0 swhold
+rhfold  xcsa.vref  foldf       1k ac=1e15
+shfold  foldf      xcsa.vrefh  hold 0 swhold
 
 .control
 set num_threads=1

@@ -23,12 +23,13 @@ IDLE_CYCLES = 1
 SAMPLES = 16
 STEPS = {20: 1, 160: 8}
 # Edges are centred on their nominal times. Each source corner is a
-# breakpoint that restarts the time step, and 0.1 ns edges cost about 16
-# timepoints each against 10 with these.
+# breakpoint that restarts the time step; with 0.1 ns edges every clock edge
+# cost about 16 timepoints, and the frame deck 17 % more of them.
 CLOCK_EDGE = 1e-9
 PIN_EDGE = 0.5e-9
 # The bottom plates open this long after the clock edge that ends phase 1
-# (p1e falls 1.52 ns after it in a typ frame run, cm_k one gate later).
+# (p1e fell 1.52 ns after the start of a 0.1 ns edge in a typ frame run, and
+# so about 1.47 ns after the centre of an edge; cm_k falls one gate later).
 SAMPLING_DELAY = 1.6e-9
 
 # serial load

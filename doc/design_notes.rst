@@ -325,8 +325,8 @@ in the AC run. Its step transient still stopped at its first time step at
 slow_cold and 85 C ("timestep too small", node vdda) in the crossings run,
 because an inductance of 1e9 H over a step of 1e-20 s puts terms near 1e29
 into the matrix. Each of these paths is now a resistor with an AC value of
-1e15 ohm (ngspice's ``ac=`` parameter), and the paths of x, s and the band
-plate open by switches at 150 ns, before the step. The phase margin is
+1e15 ohm (ngspice's ``ac=`` parameter), and every path opens by a switch at
+150 ns, before the step, so the held gates float through it as in a frame. The phase margin is
 unchanged (64.2, 64.6 and 64.0 degrees at typ, slow_cold and fast_hot), and
 the transient now starts at the three corners and at both range crossings
 (single runs after the change).
