@@ -22,15 +22,8 @@
 vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
-* digital pins, 100 ohm source; the stimulus holds the clock and the pin edges
-vrst  rstn_src 0 pwl(0 0 10n 0 10.1n {vddd})
-rclk  clk_src   clk   100
-rrst  rstn_src  rstn  100
-rspd  speed_src speed 100
-rsta  start_src start 100
-rsck  sck_src   sck   100
-rsdi  sdi_src   sdi   100
-rsld  sload_src sload 100
+* pins: the digital pins are digital nodes, driven by the stimulus's vector
+* file; EN is analog (VDDA level) with a 100 ohm source
 ren   en_src    en    100
 
 * detector: 20 pF pad with 100 pA of leakage

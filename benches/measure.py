@@ -27,7 +27,8 @@ def read_wrdata(path, columns):
 
 
 def window_mean(time, value, start, stop):
-    """Mean of a waveform over a time window, weighted by the time steps."""
+    """Mean of a smooth waveform over a time window, from 201 points
+    interpolated across it. Currents with narrow spikes take mean_current."""
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
     grid = np.linspace(start, stop, 201)
@@ -127,4 +128,13 @@ def partial_targets(weights, instants, inject, tau, first, damping=1.0):
 
 
 def mean_current(time, current, start, stop):
-    return window_mean(time, current, start, stop)
+    """Charge through a supply over a time window, divided by the window: the
+    integral over every timepoint inside it, so that spikes shorter than any
+    fixed grid count in full."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside],
+                             [np.interp(stop, time, current)]))
+    return float(np.trapezoid(values, times) / (stop - start))

@@ -167,11 +167,14 @@ def post_supply(table, weights, vddd):
     time = table["time"]
     total = -(table["i(vdda)"] + table["i(vddd)"])
     off = frame.end + 20e-9
+    # In power-down the clock keeps the CMFB phases toggling and opens the
+    # boosted switches once every 32 cycles, so the current is a train of
+    # spikes; its mean is taken over one whole period of that pattern.
+    last = off + frames.SUPPLY_EN_OFF - 10e-9
     return {
         "iactive_ua": 1e6 * measure.mean_current(time, total, frame.start, frame.end),
         "ipd_ua": 1e6 * measure.mean_current(time, -table["i(vdda)"],
-                                             off + frames.SUPPLY_EN_OFF - 200e-9,
-                                             off + frames.SUPPLY_EN_OFF - 10e-9),
+                                             last - frames.IDLE_REFRESH_CYCLES * frames.CLOCK_PERIOD, last),
     }
 
 

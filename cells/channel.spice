@@ -6,28 +6,15 @@
 .subckt channel pad clk rstn speed start sck sdi sload en outp outn valid
 + vdda vddd vss
 
-* pin loads
-* The digital pins only reach the sequencer logic, so no receiver gate is
-* simulated; each pin carries its pad and wire capacitance.
-cw_clk   clk   vss 30f
-cw_rstn  rstn  vss 30f
-cw_speed speed vss 30f
-cw_start start vss 30f
-cw_sck   sck   vss 30f
-cw_sdi   sdi   vss 30f
-cw_sload sload vss 30f
-
 * sequencer
-* One threshold for both levels: a band between them makes X at a timepoint
-* inside it, which the logic takes as a second clock edge.
-ain  [clk rstn speed start sck sdi sload]
-+    [d_clk d_rstn d_speed d_start d_sck d_sdi d_sload] to_logic
-aseq [d_clk d_rstn d_speed d_start d_sck d_sdi d_sload]
+* The digital pins enter only the sequencer's logic, so they are digital
+* nodes here and the benches drive them from vector files. Their receivers
+* belong to the sequencer's synthesised logic and are not simulated.
+aseq [clk rstn speed start sck sdi sload]
 +    [d_ph d_win d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sgn d_rsc d_clp d_rsi d_valid d_spd]
 +    seq_logic
 aout [d_ph d_win d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sgn d_rsc d_clp d_rsi d_valid d_spd]
 +    [ph win c5 c4 c3 c2 c1 c0 sgn rsc clp rsi valid_i spd] to_analog
-.model to_logic  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=80p t_fall=80p
 
 * phases and switch drivers

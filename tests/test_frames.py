@@ -109,3 +109,46 @@ def test_committed_stimulus_is_current():
     for bench in frames.PLANS:
         committed = (frames.ROOT / "benches" / "stim" / f"{bench}.sp").read_text()
         assert committed == frames.stimulus(bench), f"run make stim for {bench}"
+        committed = (frames.ROOT / "benches" / "stim" / f"{bench}.pins").read_text()
+        assert committed == frames.pin_vectors(bench), f"run make stim for {bench}"
+
+
+def parse_vectors(lines):
+    rows = [line.split() for line in lines if not line.startswith("*")]
+    return [(float(row[0]), [int(state[0]) for state in row[1:]]) for row in rows]
+
+
+def test_vectors_known_answer():
+    changes = {pin: [] for pin in frames.DIGITAL_PINS}
+    changes["clk"] = [(5e-9, 1), (10e-9, 0)]
+    changes["sdi"] = [(10e-9, 1), (12e-9, 1), (20e-9, 0)]
+    rows = parse_vectors(frames.vectors(changes))
+    clk, sdi = frames.DIGITAL_PINS.index("clk"), frames.DIGITAL_PINS.index("sdi")
+    times = [time for time, _ in rows]
+    assert times == pytest.approx([0, 5.05e-9, 10.05e-9, 20.05e-9])
+    # the clock's fall and the data's rise share one line; a repeated level adds none
+    assert rows[2][1][clk] == 0 and rows[2][1][sdi] == 1
+    assert rows[3][1][sdi] == 0 and rows[1][1][clk] == 1
+    assert all(len(states) == len(frames.DIGITAL_PINS) for _, states in rows)
+
+
+def test_vectors_reject_a_change_at_time_zero():
+    changes = {pin: [] for pin in frames.DIGITAL_PINS}
+    changes["rstn"] = [(-1e-9, 1)]
+    with pytest.raises(ValueError):
+        frames.vectors(changes)
+
+
+def test_pin_vectors_of_a_bench():
+    changes, stop = frames.pin_changes("wf")
+    rows = parse_vectors(frames.pin_vectors("wf").splitlines())
+    times = [time for time, _ in rows]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] < stop + frames.CLOCK_PERIOD
+    clk = frames.DIGITAL_PINS.index("clk")
+    rises = [time for (time, states), (_, before) in zip(rows[1:], rows) if states[clk] and not before[clk]]
+    assert rises[0] == pytest.approx(frames.CLOCK_DELAY + frames.PIN_DELAY)
+    assert len(rises) == int(np.ceil((stop - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD))
+    # 112 serial bits, one sck rise each
+    sck = frames.DIGITAL_PINS.index("sck")
+    assert sum(1 for (_, states), (_, before) in zip(rows[1:], rows) if states[sck] and not before[sck]) == 112

@@ -120,6 +120,23 @@ def test_window_mean_and_bounds():
         measure.window_mean(time, value, 0.9e-6, 1.1e-6)
 
 
+def test_mean_current_counts_narrow_spikes():
+    # 1 uA of baseline and one 50 ps triangular spike of 1 pC in a 320 ns window:
+    # a mean from a fixed 201-point grid would miss the spike entirely.
+    time = np.array([0, 100e-9, 200e-9, 200.025e-9, 200.05e-9, 400e-9])
+    current = np.array([1e-6, 1e-6, 1e-6, 1e-6 + 40e-3, 1e-6, 1e-6])
+    mean = measure.mean_current(time, current, 50e-9, 370e-9)
+    assert mean == pytest.approx(1e-6 + 1e-12 / 320e-9, rel=1e-6)
+    # the spike outside the window does not count, and the window's ends are interpolated
+    assert measure.mean_current(time, current, 210e-9, 390e-9) == pytest.approx(1e-6)
+    ramp = measure.mean_current(np.array([0.0, 1.0]), np.array([0.0, 2.0]), 0.25, 0.75)
+    assert ramp == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, current, 300e-9, 450e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_current(time, current, 300e-9, 300e-9)
+
+
 def test_hold_output_needs_valid():
     frame = frames.Frame(100e-9, 20)
     time = np.linspace(0, frame.end + 50e-9, 20001)

@@ -151,3 +151,21 @@ def test_wfsum_plateaus_and_gain():
         assert figures["gain_error_pct"] == pytest.approx(-3.0, rel=1e-6)
     finally:
         SCALE = saved
+
+
+def test_supply_currents_known_answer():
+    (frame,) = frames.frames_for("supply", frames.bench_weights("supply"))
+    off = frame.end + 20e-9
+    stop = off + frames.SUPPLY_EN_OFF
+    time = np.linspace(0, stop, 200001)
+    # 1 mA into VDDA and 0.3 mA into VDDD while active, 0.5 uA of VDDA after EN
+    # falls; sources deliver negative currents in ngspice
+    vdda = np.where(time < off, -1e-3, -0.5e-6)
+    vddd = np.where(time < off, -0.3e-3, 0.0)
+    # a spike of 0.2 pC 100 ns before the end, inside the last 32 cycles
+    spike = np.argmin(np.abs(time - (stop - 100e-9)))
+    vdda[spike] -= 0.2e-12 / (time[1] - time[0])
+    figures = post.post_supply({"time": time, "i(vdda)": vdda, "i(vddd)": vddd},
+                               frames.bench_weights("supply"), VDDD)
+    assert figures["iactive_ua"] == pytest.approx(1300, rel=1e-3)
+    assert figures["ipd_ua"] == pytest.approx(0.5 + 1e6 * 0.2e-12 / 320e-9, rel=1e-3)
