@@ -23,8 +23,10 @@ vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
 * pins: the digital pins are digital nodes, driven by the stimulus's vector
-* file; EN is analog (VDDA level) with a 100 ohm source
+* file; EN is analog (VDDA level), with a 100 ohm source and the pad and wire
+* capacitance of a pin
 ren   en_src    en    100
+cen   en        0     30f
 
 * detector: 20 pF pad with 100 pA of leakage
 cdet  pad 0 20p

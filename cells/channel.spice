@@ -18,8 +18,8 @@ aout [d_ph d_win d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_sgn d_rsc d_clp d_rsi d_valid d
 .model to_analog dac_bridge out_low=0 out_high={vddd} t_rise=80p t_fall=80p
 
 * phases and switch drivers
-* The CMFB phases are made from ph, which runs at half the clock rate outside
-* the window and at the sampling rate inside it.
+* The CMFB phases are made from ph, which toggles every cycle in reset and
+* hold, every second cycle in idle, and at the sampling rate in the window.
 xpg ph ph win c0 c1 c2 c3 c4 c5 sgn rsc clp rsi spd
 +   p1 p1b p1e p1eb p2 p2b cm0 cm1 cm2 cm3 cm4 cm5 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5
 +   rsco rscob clpo clpob rsio rsiob spdo spdob cmf1 cmf1b cmf2 cmf2b vddd vss phasegen

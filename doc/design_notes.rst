@@ -370,18 +370,18 @@ read 0.50 % to 1.04 % (run ci-1221).
 
 A whole-channel frame first took about 40 timepoints per nanosecond, at 15 ms
 each. The serial weight load through transistor pin receivers and the
-100 MHz CMFB phases set that pace even in idle. The digital pins now reach the
-sequencer through the bridges alone, with their pad capacitance, and the CMFB
-phases are made from ph, which the sequencer keeps toggling at half the clock
-rate outside the window. With reltol 1e-3 instead of 1e-4 a 300 ns stretch
+100 MHz CMFB phases set that pace even in idle. The digital pins then reached
+the sequencer through bridges alone, with their pad capacitance (section 4.6
+makes them digital nodes), and the CMFB phases are made from ph, which the
+sequencer keeps toggling outside the window. With reltol 1e-3 instead of 1e-4 a 300 ns stretch
 took 40 s of CPU instead of 84 s. The 20 ns mode gain error at typ was
 -1.48 % with reltol 1e-3 and -1.55 % with 1e-4 (debug runs e4 and e5 of the
 first 1.9 us of the frame bench), so the benches run at 1e-3.
 
 The sequencer's outputs reach phasegen through dac_bridges with 80 ps edges,
-and phasegen's transistor gates drive every switch. These bridges, and the
-adc_bridges at the digital pins, are the only non-transistor elements at the
-boundary between the logic and the analog blocks.
+and phasegen's transistor gates drive every switch. These bridges are the
+only non-transistor elements at the boundary between the logic and the
+analog blocks.
 
 4.2 Wrapped phase in the buffer loop bench
 ------------------------------------------

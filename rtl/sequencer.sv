@@ -106,10 +106,13 @@ module sequencer #(
             half          <= 1'b0;
             refresh_count <= '0;
             speed_q       <= 1'b0;
-            idle_phase        <= 1'b0;
+            idle_phase    <= 1'b0;
         end else begin
             refresh_count <= refresh_count + 5'd1;
-            idle_phase        <= ~idle_phase;
+            // In idle, ph toggles every second cycle: the CMFB holds the
+            // integrator's common mode with half the refresh rate.
+            if (state != IDLE || refresh_count[0])
+                idle_phase <= ~idle_phase;
             case (state)
                 IDLE:
                     if (start) begin
