@@ -49,8 +49,8 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 
 * solver
 * The d_cosim sequencer makes ngspice drop trtol to 1, and 7 is its default.
-* With reltol 2e-3 a deck takes 2.4 times fewer timepoints than with trtol 1
-* and reltol 1e-3, and its figures stay within a tenth of their limits (the
-* design notes compare them).
+* Each deck sets it with xtrtol, and ngspice keeps the first one it reads.
+* With reltol 2e-3 and trtol 12 a deck takes about a third of the timepoints
+* of trtol 1 and reltol 1e-3, and its figures at typ stay within a tenth of
+* their limits of trtol 7 (the design notes compare them).
 .options method=gear reltol=2e-3
-.options xtrtol=7

@@ -362,6 +362,19 @@ bench now injects its charge 3 ns after the first sampling instant, reads the
 programmed weights and the nominal front-end response. The five seeds now
 read 0.50 % to 1.04 % (run ci-1221).
 
+3.2 Supply current in power-down
+--------------------------------
+
+The supply bench took the mean current over a window from 201 points
+interpolated across it. In power-down the clock keeps the CMFB phases
+toggling and opens the boosted switches once every 32 cycles, so the current
+is a train of spikes far shorter than that grid, and the reading depended on
+where the spikes fell. The same typ waveform read 0.58 uA, and one with
+digital pins -0.20 uA. Both currents are now the charge through the supply
+over the window, integrated over every timepoint, and ipd is taken over the
+last 32 cycles of power-down, one whole period of that pattern. The two
+waveforms then read 0.40 uA and 0.38 uA.
+
 4 Simulation time
 =================
 
@@ -507,6 +520,90 @@ figures hold only for a machine that runs nothing else.
    * - CPU minutes
      - 6.25
      - 5.40
+
+4.6 Digital pins and the idle CMFB rate
+---------------------------------------
+
+On the machine of this session the frame deck at typ took 6.17 CPU minutes
+and 27451 timepoints (debug run base-frame, commit ebb3f5c), where run
+ci-1222b had read 4.81, so the whole run stood near 90 CPU minutes here. A
+profile of the wf deck (perf, first 500 ns) put 45 % of the time in the PSP
+evaluation and 13 % more in its pow, log and exp calls, at 5.3 Newton
+iterations per accepted timepoint. The solver settings give nothing more. On
+the wf deck at typ, vntol 1e-5, abstol 1e-10 or both removed at most 1.2 % of
+the iterations and moved the figure from 0.52 % to 1.02 % of peak with both,
+itl4 30 and maxord 3 or 4 changed no iteration, and trapezoidal integration
+saved 20 % of the iterations but moved the figure to 1.59 %. A largest step
+of 2.5 ns cut the frame deck's timepoints by 25 % but its CPU time by 4 %, and
+moved the 20 ns mode gain error from -0.80 % to -0.14 %. None was kept.
+
+The time goes where the circuit switches. A 20 ns mode frame takes about
+1760 timepoints, mostly in the 2 ns after each phase edge, a 160 ns mode frame
+about 4420, and an idle cycle about 25. Two changes remove the timepoints that
+carry no signal:
+
+* The digital pins are digital nodes, driven by a vector file that
+  benches/frames.py writes beside each stimulus. An analog clock source put
+  four breakpoints into every period, each restarting the time step, and the
+  bridges at the pins added nothing to the circuit. The wf deck at typ fell
+  from 13076 to 7787 timepoints and from 50102 to 41255 iterations, and the
+  frame deck from 6.17 to 4.24 CPU minutes (debug runs wf-0, wf-b and
+  frame-b). EN stays analog, because it switches the bias.
+* In idle, ph toggles every second cycle instead of every cycle, so the CMFB
+  refreshes the integrator's common mode at 25 MHz (it runs at 6.25 MHz in the
+  160 ns mode window). This halves the switching in idle, and took the wake
+  deck at typ from 10847 to 9344 timepoints, 4064 of them before its first
+  frame against 5502.
+
+With the digital pins alone, wf, inl and wf_steep stopped at slow_cold at
+356.6 ns, 1.5 ns after the CSA reset opens, with "timestep too small" at node
+en (run wt-1222a, the whole run in the work tree of commit b9d57d3). The EN
+pin had only the gates that it drives. With 30 fF of pad and wire capacitance,
+as the digital pins had before, the three decks run at every corner. With
+reltol 1e-3 the operating point at slow_cold still fails (gmin and source
+stepping both give up) where the analog pins of commit ebb3f5c found it; the
+decks run at 2e-3 and the cause was not analysed. A 0.5 ns sck period, which
+would have moved every first frame 170 ns closer to the operating point, read
+wf_steep at slow_cold 5.60 % against 4.37 % with 2 ns (debug runs t2 and t3),
+so the load keeps its 2 ns period.
+
+Run wt-1222b (the whole run in the work tree of commit 1d8f6e2, four ngspice
+runs at a time) took 56.6 CPU minutes, its longest deck frame at fast_hot
+4.06. The table below compares its figures with run ci-1222b. The changes
+moved several figures by more than a tenth of their limits. The
+weighting-function figures read the pedestal frame that follows the serial
+load at once, and the idle CMFB rate alone moved wf at slow_cold from 4.06 %
+to 4.71 % (debug runs with and without it); the margin of wf at slow_cold is
+now 0.3 points, which the extracted core must keep. The ipd figure is also
+measured differently now (section 3.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (typ / slow_cold / fast_hot)
+     - ci-1222b
+     - wt-1222b
+   * - wf error (% of peak)
+     - 0.40 / 3.37 / 2.00
+     - 0.98 / 4.71 / 1.66
+   * - wf error, steep set (% of peak)
+     - 1.20 / 3.88 / 2.47
+     - 1.78 / 4.37 / 1.81
+   * - inl (% of 0.4 pC)
+     - 0.137 / 0.309 / 0.128
+     - 0.129 / 0.321 / 0.129
+   * - wake (%)
+     - 0.017 / 0.252 / 0.072
+     - 0.045 / 0.586 / 0.060
+   * - function (%)
+     - 2.01 / 12.0 / 9.29
+     - 1.85 / 11.7 / 9.27
+   * - mismatch, 5 seeds at typ (% of peak)
+     - 0.14 to 0.50
+     - 0.24 to 0.67
+   * - ipd at fast_hot (uA)
+     - 1.37
+     - 1.15
 
 5 Noise budget
 ==============

@@ -43,6 +43,10 @@ The pins of the `channel` subcircuit are listed below.
 | valid | out | high during the 4-cycle hold |
 | vdda, vddd, vss | supply | analog and digital supplies, ground |
 
+The seven digital pins (clk to sload) enter only the sequencer's logic, so the
+benches drive them as digital nodes of the co-simulation from vector files
+that `benches/frames.py` writes. EN is an analog pin.
+
 ## Results
 
 The figures below come from run **ci-1222b**: `.ci/run` on a clean clone of
