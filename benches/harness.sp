@@ -23,10 +23,10 @@ vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
 * pins: the digital pins are digital nodes, driven by the stimulus's vector
-* file; EN is analog (VDDA level), with a 100 ohm source and the pad and wire
-* capacitance of a pin
+* file; EN is analog (VDDA level), with a 100 ohm source and its pad and the
+* wire that takes it across the channel
 ren   en_src    en    100
-cen   en        0     30f
+cen   en        0     200f
 
 * detector: 20 pF pad with 100 pA of leakage
 cdet  pad 0 20p
@@ -50,7 +50,6 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 * solver
 * The d_cosim sequencer makes ngspice drop trtol to 1, and 7 is its default.
 * Each deck sets it with xtrtol, and ngspice keeps the first one it reads.
-* With reltol 2e-3 and trtol 12 a deck takes about a third of the timepoints
-* of trtol 1 and reltol 1e-3, and its figures at typ stay within a tenth of
-* their limits of trtol 7 (the design notes compare them).
+* With reltol 2e-3 and trtol 12 the figures at typ stay within a tenth of
+* their limits of trtol 7, except wake's (design notes 4.3 and 4.7).
 .options method=gear reltol=2e-3

@@ -605,6 +605,61 @@ measured differently now (section 3.2).
      - 1.37
      - 1.15
 
+4.7 Truncation tolerance
+------------------------
+
+Run ci-1222e (``.ci/run`` on a clean clone of commit 1d8f6e2, with the
+changes of section 4.6) read 60.2 CPU minutes, so the decks needed a further
+cut. Three solver settings were tried on copies of its decks, each run once:
+reltol 3e-3 moved wf at typ from 0.98 % to 2.15 % of peak and function from
+1.85 % to 2.30 %, and a largest step of 2 ns moved inl at typ from 0.129 % to
+0.222 %, so neither was kept. A truncation tolerance of 12 instead of 7 cut
+the timepoints of the wf deck by 28 % and the CPU time of the frame deck at
+typ from 3.89 to 2.96 minutes. Its figures are compared in the table below.
+At typ every figure stayed within a tenth of its limit except wake, so the
+wake deck keeps trtol 7 and every other channel deck runs at 12.
+
+At slow_cold the figures move more, and not in one direction. Between trtol
+7, 10 and 12, wf read 4.71 %, 3.84 % and 4.15 % of peak and inl 0.321 %,
+0.404 % and 0.234 %. Numerical error of this size (about half a point of wf
+and a tenth of a point of inl) is present at the default too, so the margins
+at slow_cold should be read with it, and the extracted core needs them.
+
+Run ci-1222f (``.ci/run`` on a clean clone of commit 3c7881a, with nothing
+beside it) took 52.4 CPU minutes for the whole run, its longest deck wake at
+fast_hot 3.86, and its figures are those of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - trtol 7 (ci-1222e)
+     - trtol 12
+   * - wf error, typ / slow_cold (% of peak)
+     - 0.98 / 4.71
+     - 1.04 / 4.15
+   * - wf error, steep set, typ / slow_cold (% of peak)
+     - 1.78 / 4.37
+     - 1.71 / 4.45
+   * - function, typ / slow_cold (%)
+     - 1.85 / 11.72
+     - 2.07 / 12.28
+   * - inl, typ / slow_cold (% of 0.4 pC)
+     - 0.129 / 0.321
+     - 0.154 / 0.234
+   * - wake, typ (%)
+     - 0.045
+     - 0.202
+   * - wfsum plateau error, seed 1 at typ (% of peak)
+     - 0.50
+     - 0.99
+   * - iactive and ipd at typ (uA)
+     - 1294.9 and 0.39
+     - 1295.9 and 0.42
+   * - CPU minutes at typ: frame, inl, wf_steep, supply
+     - 3.89, 3.29, 2.15, 1.45
+     - 2.96, 2.82, 1.63, 0.91
+
 5 Noise budget
 ==============
 

@@ -213,10 +213,11 @@ it. Figures name their runs, which the README lists.
        a slower machine.
      - serious
      - trtol restored, reltol 2e-3, a faster serial load, a reset-state
-       operating point, fewer frames per deck and softer pin edges (design
-       notes 4.3 to 4.5).
-     - cpu_min of every channel bench, README results (run ci-1222b: 71.9
-       CPU minutes, longest deck 4.81); the whole-run figure is pending
+       operating point, fewer frames per deck, softer pin edges, digital
+       pins, a slower CMFB refresh in idle and trtol 12 (design notes 4.3 to
+       4.7).
+     - cpu_min of every channel bench, README results (run ci-1222f: 52.4
+       CPU minutes, longest deck 3.86)
    * - D10
      - Bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices, with no
        measure of which terminal pair sees it.

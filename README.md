@@ -49,8 +49,8 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1222b**: `.ci/run` on a clean clone of
-commit 1501385 with an empty HOME, on 2026-12-22, with no other run beside it.
+The figures below come from run **ci-1222f**: `.ci/run` on a clean clone of
+commit 3c7881a with an empty HOME, on 2026-12-22, with no other run beside it.
 It ended in SIGNOFF OPEN. Every figure is from the schematic with estimated
 wire loads; no block is drawn or extracted yet, although the specification
 asks for the extracted core on the rows marked (x). The limits are the
@@ -58,58 +58,61 @@ specification's, and every unmet row is in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 2.01 | | |
-| function: gain spread, both modes | 15 % | 2.01 | 12.0 | 9.29 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 0.40 | 3.37 | 2.00 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.20 | 3.88 | 2.47 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.14 to 0.50 | | |
-| inl (x) | 0.5 % of 0.4 pC | 0.137 | 0.309 | 0.128 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.137 | 0.309 | 0.128 |
-| wake: gain 2 us after enable | 1 % | 0.017 | 0.252 | 0.072 |
-| iactive: mean supply current over a frame | 1400 uA | 1294 | | |
-| ipd: analog power-down current | 2 uA | | | 1.37 |
+| function_typ: gain error, both modes | 3 % | 2.07 | | |
+| function: gain spread, both modes | 15 % | 2.07 | 12.3 | 9.02 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.04 | 4.15 | 1.67 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.71 | 4.45 | 1.81 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.35 to 1.21 | | |
+| inl (x) | 0.5 % of 0.4 pC | 0.154 | 0.234 | 0.137 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.154 | 0.234 | 0.137 |
+| wake: gain 2 us after enable | 1 % | 0.045 | 0.586 | 0.060 |
+| iactive: mean supply current over a frame | 1400 uA | 1296 | | |
+| ipd: analog power-down current | 2 uA | | | 1.16 |
 | ota_pm: OTA differential margin (x) | 55 deg | 66.7 | 66.4 | 66.0 |
 | ota_cm_pm: CMFB loop margin (x) | 45 deg | 71.1 | 73.2 | 70.5 |
 | csa_pm: CSA loop margin | 55 deg | 64.2 | 64.6 | 64.0 |
 | buf_pm: output buffer margin | 55 deg | 67.5 | 66.3 | 62.9 |
 | bias_start: latest of three cases | 1000 ns | 295 | 497 | 229 |
 | csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 | 1319 | 1437 |
-| gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.39 (pending) |
+| gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.37 (pending) |
 | enc20, enc160, gain_agree | | | | model not built, pending |
 | seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | | | sequencer bench and flow not built, pending |
 
-The range crossings (`make crossings`, design notes section 6) meet every
-row: function 12.1 % and 10.9 %, inl 0.335 % and 0.081 %, and every loop
-above 64 degrees at the slow corner at 85 C and the fast corner at -20 C.
+At slow_cold the wf and inl figures carry a numerical spread of about half a
+point and a tenth of a point between solver settings (design notes 4.7), so
+the wf margin there is thin. The range crossings (`make crossings`, design
+notes section 6) are recorded there with the run that made them.
 
 The noise budget of the 20 ns mode (design notes, section 5, run noise-1222b:
 `make noise` on commit d7995f3) totals 2724 e at fast_hot against the 1800 e
 aimed for, and is pending. These estimates from `.noise` put the 2000 e row
 of the specification out of reach with the reference weights. Thirty
 mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222 on commit
-7bdedff) read a plateau error of 0.69 % mean, 0.28 % sigma and 1.33 % worst,
-and a gain error of 2.06 % mean, 1.29 % sigma and 4.96 % worst.
+7bdedff, before the changes of design notes 4.6 and 4.7) read a plateau error
+of 0.69 % mean, 0.28 % sigma and 1.33 % worst, and a gain error of 2.06 %
+mean, 1.29 % sigma and 4.96 % worst.
 
-The CPU minutes of each single-threaded ngspice run of ci-1222b are listed
+The CPU minutes of each single-threaded ngspice run of ci-1222f are listed
 below (ngspice's analysis time for the channel decks, wall time for the short
-loop decks). The whole run took 71.9 CPU minutes against the 60 aimed for,
-and is pending as cpu_budget; its longest deck, frame at typ, took 4.81. A
-second clean-clone run on commit 8be43b7 (ci-1222c, which changed only these
-records) gave the same figures in 66.4 CPU minutes, longest deck 4.71.
+loop decks). The whole run took 52.4 CPU minutes against the 60 aimed for,
+and its longest deck, wake at fast_hot, 3.86. The whole `.ci/run` took
+13.8 minutes and 53.0 minutes of user CPU time, with four ngspice runs at a
+time on 8 cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 4.81 | 4.62 | 4.71 |
-| wake | 4.15 | 4.31 | 4.52 |
-| inl | 3.75 | 3.71 | 3.72 |
-| wf | 2.79 | 2.81 | 2.89 |
-| wf_steep | 2.36 | 2.31 | 2.30 |
-| wfsum (5 samples at typ) | 1.76 to 2.13 | | |
-| supply | 2.23 | | 2.21 |
-| stress | | | 1.18 |
-| bias_start | 0.43 | 0.47 | 0.39 |
-| csa_loop, ota_loop, buf_loop, csa_noise | 0.45 or less | | |
-| planted fault (buf_loop) | 0.05 | 0.06 | 0.05 |
+| frame | 2.97 | 2.81 | 3.16 |
+| wake | 3.20 | 3.01 | 3.86 |
+| inl | 2.99 | 2.60 | 3.17 |
+| wf | 1.91 | 1.57 | 1.96 |
+| wf_steep | 1.74 | 1.53 | 1.76 |
+| wfsum (5 samples at typ) | 1.17 to 1.32 | | |
+| supply | 1.26 | | 1.39 |
+| stress | | | 0.68 |
+| bias_start | 0.48 | 0.62 | 0.43 |
+| ota_loop | 0.67 | 0.65 | 0.46 |
+| csa_loop, buf_loop, csa_noise | 0.25 or less | | |
+| planted fault (buf_loop) | 0.1 or less | | |
 
 ## Tools
 
@@ -127,7 +130,7 @@ Two commands do all the set-up on a fresh machine of this kind:
     make check      # tests, then the whole sign-off run
 
 `make frame` prints the frame bench's figures: the gain error in each mode,
-the pedestals and the full-scale output. It takes about 5 CPU minutes.
+the pedestals and the full-scale output. It takes about 3 CPU minutes.
 
 `make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
 `make stim` rewrites the generated stimulus in `benches/stim/` from
