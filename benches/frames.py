@@ -428,7 +428,7 @@ def stimulus(bench, weights=None):
         f".param tstop={stop * 1e9:.3f}n",
         f"apins [{' '.join(DIGITAL_PINS)}] pins",
         f'.model pins d_source input_file="$ROOT/benches/stim/{bench}.pins"',
-        "ven   en_src   0 pwl(" + pwl(level_pwl(enable, high="{vdd}", initial=enabled)) + ")",
+        "ven   en       0 pwl(" + pwl(level_pwl(enable, high="{vdd}", initial=enabled)) + ")",
         "iq    0 pad pwl(" + pwl(charge_source(bench_frames)) + ")",
     ]
     return "\n".join(lines) + "\n"

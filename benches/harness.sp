@@ -23,10 +23,8 @@ vdda  vdda 0 {vdd}
 vddd  vddd 0 {vddd}
 
 * pins: the digital pins are digital nodes, driven by the stimulus's vector
-* file; EN is analog (VDDA level), with a 100 ohm source and its pad and the
-* wire that takes it across the channel
-ren   en_src    en    100
-cen   en        0     200f
+* file. EN is analog (VDDA level) and the stimulus drives it directly: behind
+* 100 ohm the Newton iterations lost node en at a switching edge in some runs.
 
 * detector: 20 pF pad with 100 pA of leakage
 cdet  pad 0 20p

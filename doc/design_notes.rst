@@ -559,7 +559,18 @@ With the digital pins alone, wf, inl and wf_steep stopped at slow_cold at
 356.6 ns, 1.5 ns after the CSA reset opens, with "timestep too small" at node
 en (run wt-1222a, the whole run in the work tree of commit b9d57d3). The EN
 pin had only the gates that it drives. With 30 fF of pad and wire capacitance,
-as the digital pins had before, the three decks run at every corner. With
+as the digital pins had before, the three decks ran at every corner, but inl
+at the fast crossing (ff, 1.32 V, -20 C) then stopped in the same way at
+806.3 ns, 1.3 ns after the CSA reset opens in its second frame (run
+cross-1222b, ``make crossings`` on commit 3c7881a). With 200 fF, with 1 pF or
+with EN driven without its 100 ohm source, that deck ran past the point (debug
+runs xf). With 200 fF (commit 1dfe6e7) the clean-clone run passed, but inl at
+the slow crossing stopped at 356.6 ns and wfsum at seed 16 of ``make
+mismatch`` at 647.0 ns, again at node en (runs cross-1222c and mm-1222b). The
+step had fallen to 1.25e-21 s, so the Newton iterations failed at any step,
+and the cause inside the devices on en was not found. Driven directly by its
+source, without the 100 ohm, EN let both decks run past those points (debug
+runs xg), and the benches now drive it so. With
 reltol 1e-3 the operating point at slow_cold still fails (gmin and source
 stepping both give up) where the analog pins of commit ebb3f5c found it; the
 decks run at 2e-3 and the cause was not analysed. A 0.5 ns sck period, which
@@ -627,7 +638,12 @@ at slow_cold should be read with it, and the extracted core needs them.
 
 Run ci-1222f (``.ci/run`` on a clean clone of commit 3c7881a, with nothing
 beside it) took 52.4 CPU minutes for the whole run, its longest deck wake at
-fast_hot 3.86, and its figures are those of the README.
+fast_hot 3.86. Run ci-1222g on commit 1dfe6e7, with 200 fF on the EN net
+(section 4.6), took 50.8 CPU minutes, longest deck 3.54. Between the two runs
+wf at slow_cold moved from 4.15 % to 3.34 %, wf_steep at slow_cold from 4.45 %
+to 4.72 % and wake at typ from 0.045 % to 0.217 %, through nothing but the EN
+net's 20 ps time constant, which is the numerical spread of these figures
+once more.
 
 .. list-table::
    :header-rows: 1

@@ -49,8 +49,8 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1222f**: `.ci/run` on a clean clone of
-commit 3c7881a with an empty HOME, on 2026-12-22, with no other run beside it.
+The figures below come from run **ci-1222g**: `.ci/run` on a clean clone of
+commit 1dfe6e7 with an empty HOME, on 2026-12-22, with no other run beside it.
 It ended in SIGNOFF OPEN. Every figure is from the schematic with estimated
 wire loads; no block is drawn or extracted yet, although the specification
 asks for the extracted core on the rows marked (x). The limits are the
@@ -59,13 +59,13 @@ specification's, and every unmet row is in `signoff/pending`.
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
 | function_typ: gain error, both modes | 3 % | 2.07 | | |
-| function: gain spread, both modes | 15 % | 2.07 | 12.3 | 9.02 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.04 | 4.15 | 1.67 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.71 | 4.45 | 1.81 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.35 to 1.21 | | |
-| inl (x) | 0.5 % of 0.4 pC | 0.154 | 0.234 | 0.137 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.154 | 0.234 | 0.137 |
-| wake: gain 2 us after enable | 1 % | 0.045 | 0.586 | 0.060 |
+| function: gain spread, both modes | 15 % | 2.07 | 12.0 | 9.09 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.01 | 3.34 | 1.59 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.03 | 4.72 | 1.90 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.24 to 0.67 | | |
+| inl (x) | 0.5 % of 0.4 pC | 0.119 | 0.206 | 0.164 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.119 | 0.206 | 0.164 |
+| wake: gain 2 us after enable | 1 % | 0.217 | 0.352 | 0.059 |
 | iactive: mean supply current over a frame | 1400 uA | 1296 | | |
 | ipd: analog power-down current | 2 uA | | | 1.16 |
 | ota_pm: OTA differential margin (x) | 55 deg | 66.7 | 66.4 | 66.0 |
@@ -92,25 +92,26 @@ mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222 on commit
 of 0.69 % mean, 0.28 % sigma and 1.33 % worst, and a gain error of 2.06 %
 mean, 1.29 % sigma and 4.96 % worst.
 
-The CPU minutes of each single-threaded ngspice run of ci-1222f are listed
+The CPU minutes of each single-threaded ngspice run of ci-1222g are listed
 below (ngspice's analysis time for the channel decks, wall time for the short
-loop decks). The whole run took 52.4 CPU minutes against the 60 aimed for,
-and its longest deck, wake at fast_hot, 3.86. The whole `.ci/run` took
-13.8 minutes and 53.0 minutes of user CPU time, with four ngspice runs at a
-time on 8 cores.
+loop decks). The whole run took 50.8 CPU minutes against the 60 aimed for,
+and its longest deck, wake at fast_hot, 3.54. The whole `.ci/run` took
+13.4 minutes and 51.4 minutes of user CPU time, with four ngspice runs at a
+time on 8 cores. Run ci-1222f on the commit before, which differed only in
+the EN net capacitance (30 fF) and the records, took 52.4 CPU minutes.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 2.97 | 2.81 | 3.16 |
-| wake | 3.20 | 3.01 | 3.86 |
-| inl | 2.99 | 2.60 | 3.17 |
-| wf | 1.91 | 1.57 | 1.96 |
-| wf_steep | 1.74 | 1.53 | 1.76 |
-| wfsum (5 samples at typ) | 1.17 to 1.32 | | |
-| supply | 1.26 | | 1.39 |
-| stress | | | 0.68 |
-| bias_start | 0.48 | 0.62 | 0.43 |
-| ota_loop | 0.67 | 0.65 | 0.46 |
+| frame | 2.87 | 2.68 | 3.17 |
+| wake | 3.21 | 2.86 | 3.54 |
+| inl | 2.89 | 2.56 | 3.06 |
+| wf | 1.81 | 1.66 | 1.97 |
+| wf_steep | 1.73 | 1.60 | 1.73 |
+| wfsum (5 samples at typ) | 1.15 to 1.28 | | |
+| supply | 1.03 | | 1.27 |
+| stress | | | 0.69 |
+| bias_start | 0.52 | 0.52 | 0.48 |
+| ota_loop | 0.64 | 0.63 | 0.42 |
 | csa_loop, buf_loop, csa_noise | 0.25 or less | | |
 | planted fault (buf_loop) | 0.1 or less | | |
 
