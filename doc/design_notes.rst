@@ -764,58 +764,68 @@ show how much the optimum weights recover.
 
 ``make crossings`` runs frame, inl and the three loop benches at the slow
 corner at 85 C and at the fast corner at -20 C, where the process and the
-temperature pull against each other. The table below gives its runs on the
-schematic (build/crossings, on the commit with 1 ns clock edges). In the slow
-crossing csa_loop stopped at its first time step, which led to the change of
-section 2.17, and the target then ended without the fast crossing. It now runs
-every crossing and fails at the end. The fast crossing's benches were run by
-the same ``signoff sim`` command by hand, and the csa_pm figures of both come
-from single runs of csa_loop after the change. Every figure meets its row.
+temperature pull against each other. The table below gives run cross-1222d
+(commit 28fe33f, on the schematic) beside run cross-1222a (the commit with
+1 ns clock edges, before the changes of sections 4.6 and 4.7). Every figure
+meets its row. The target ends in an error all the same, because signoff
+also prints function_typ and inl_stretch at these corners, which are rows of
+typ alone and a stretch row. Runs cross-1222b and cross-1222c stopped in inl
+at node en, as section 4.6 describes.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow, 1.08 V, 85 C
-     - fast, 1.32 V, -20 C
+     - slow, 1.08 V, 85 C (a / d)
+     - fast, 1.32 V, -20 C (a / d)
      - Limit
    * - function, gain error (%)
-     - 12.08
-     - 10.85
+     - 12.08 / 11.69
+     - 10.85 / 9.62
      - 15
    * - gain error, 20 ns mode (%)
-     - -12.08
-     - 10.85
+     - -12.08 / -11.69
+     - 10.85 / 9.39
      -
    * - gain error, 160 ns mode (%)
-     - -11.29
-     - 9.47
+     - -11.29 / -11.61
+     - 9.47 / 9.62
      -
    * - speed change (%)
-     - 0.27
-     - 0.13
+     - 0.27 / 0.09
+     - 0.13 / 0.35
      -
    * - lowest s in the 160 ns mode (V)
-     - 0.176
-     - 0.218
+     - 0.176 / 0.176
+     - 0.218 / 0.218
      -
    * - inl (% of 0.4 pC)
-     - 0.335
-     - 0.081
+     - 0.335 / 0.335
+     - 0.081 / 0.206
      - 0.5
    * - ota_pm (degrees)
-     - 67.4
-     - 65.8
+     - 67.4 / 67.4
+     - 65.8 / 65.8
      - 55
    * - ota_cm_pm (degrees)
-     - 72.3
-     - 69.7
+     - 72.3 / 72.3
+     - 69.7 / 69.7
      - 45
    * - buf_pm (degrees)
-     - 64.8
-     - 66.7
+     - 64.8 / 64.8
+     - 66.7 / 66.7
      - 55
    * - csa_pm (degrees)
-     - 64.4
-     - 64.4
+     - 64.4 / 64.4
+     - 64.4 / 64.4
      - 55
+
+7 Mismatch
+==========
+
+``make mismatch`` runs wfsum at typ with 30 fixed seeds. Run mm-1222c (commit
+28fe33f) read a plateau error of 0.69 % mean, 0.38 % sigma and 1.73 % worst
+(limit 5 % of peak), and a gain error of 1.02 % mean, 2.38 % sigma and 4.30 %
+worst. Run mm-1222 (commit 7bdedff, with analog pins and trtol 7) had read
+0.69 %, 0.28 % and 1.33 %, and 2.06 %, 1.29 % and 4.96 %. Run mm-1222b stopped
+at seed 16 (section 4.6).

@@ -80,17 +80,19 @@ specification's, and every unmet row is in `signoff/pending`.
 
 At slow_cold the wf and inl figures carry a numerical spread of about half a
 point and a tenth of a point between solver settings (design notes 4.7), so
-the wf margin there is thin. The range crossings (`make crossings`, design
-notes section 6) are recorded there with the run that made them.
+the wf margin there is thin. The range crossings (`make crossings`, run
+cross-1222d on commit 28fe33f, design notes section 6) meet every row:
+function 11.7 % and 9.6 %, inl 0.335 % and 0.206 %, and every loop above
+64 degrees at the slow corner at 85 C and the fast corner at -20 C.
 
 The noise budget of the 20 ns mode (design notes, section 5, run noise-1222b:
 `make noise` on commit d7995f3) totals 2724 e at fast_hot against the 1800 e
 aimed for, and is pending. These estimates from `.noise` put the 2000 e row
 of the specification out of reach with the reference weights. Thirty
-mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222 on commit
-7bdedff, before the changes of design notes 4.6 and 4.7) read a plateau error
-of 0.69 % mean, 0.28 % sigma and 1.33 % worst, and a gain error of 2.06 %
-mean, 1.29 % sigma and 4.96 % worst.
+mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222c on commit
+28fe33f, design notes section 7) read a plateau error of 0.69 % mean, 0.38 %
+sigma and 1.73 % worst, and a gain error of 1.02 % mean, 2.38 % sigma and
+4.30 % worst.
 
 The CPU minutes of each single-threaded ngspice run of ci-1222g are listed
 below (ngspice's analysis time for the channel decks, wall time for the short
