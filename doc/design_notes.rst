@@ -676,6 +676,23 @@ once more.
      - 3.89, 3.29, 2.15, 1.45
      - 2.96, 2.82, 1.63, 0.91
 
+4.8 WF error at slow_cold
+------------------------
+
+With EN driven directly (commit 28fe33f), run ci-1222h read wf at 3.38 %,
+5.09 % and 1.59 % of peak at typ, slow_cold and fast_hot, and wf_steep at
+3.08 %, 4.58 % and 1.90 %, against 1.01 %, 3.34 % and 1.59 %, and 1.03 %,
+4.72 % and 1.90 % in run ci-1222g. EN is constant in these decks, so the
+source impedance of EN should not move them. Over this session wf at
+slow_cold read 3.34 % to 5.09 % and wf at typ 0.40 % to 3.38 %, in runs of
+one circuit that differed in solver settings, pin drive or the idle CMFB
+rate. The largest error sits at the partial sums next to the sign change of
+the weights, where the front end's response is steepest. How much of the
+spread is the solver and how much a real sensitivity of the first frame to
+the state after the serial load was not separated. The row wf_error at
+slow_cold is therefore pending with 5.09 %, and no circuit change has been
+tried for it yet. The INL, function and loop rows moved far less.
+
 5 Noise budget
 ==============
 

@@ -216,8 +216,8 @@ it. Figures name their runs, which the README lists.
        operating point, fewer frames per deck, softer pin edges, digital
        pins, a slower CMFB refresh in idle and trtol 12 (design notes 4.3 to
        4.7).
-     - cpu_min of every channel bench, README results (run ci-1222g: 50.8
-       CPU minutes, longest deck 3.54)
+     - cpu_min of every channel bench, README results (run ci-1222h: 50.6
+       CPU minutes, longest deck 3.48)
    * - D10
      - Bootstrapped switch gates reach 2.0 V to 2.5 V on lv devices, with no
        measure of which terminal pair sees it.
