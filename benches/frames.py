@@ -31,9 +31,10 @@ PIN_DELAY = 50e-12
 # EN is an analog pin (VDDA level, it switches the bias); its edges are
 # centred on their nominal times.
 PIN_EDGE = 0.5e-9
-# The bottom plates open this long after the clock edge that ends phase 1
-# (p1e fell 1.52 ns after the start of a 0.1 ns edge in a typ frame run, and
-# so about 1.47 ns after the nominal edge; cm_k falls one gate later).
+# The bottom plates open this long after the clock edge that ends phase 1.
+# With digital pins p1e and cm5 fell together 1.44 ns after the nominal edge
+# at typ and 1.64 ns at slow_cold (debug runs p1e-typ and p1e-slow_cold of a
+# wf deck); the nominal front end of post.py takes 1.6 ns for every corner.
 SAMPLING_DELAY = 1.6e-9
 
 # serial load

@@ -26,11 +26,15 @@ def read_wrdata(path, columns):
     return table
 
 
+def check_window(time, start, stop):
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+
+
 def window_mean(time, value, start, stop):
     """Mean of a smooth waveform over a time window, from 201 points
     interpolated across it. Currents with narrow spikes take mean_current."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    check_window(time, start, stop)
     grid = np.linspace(start, stop, 201)
     return float(np.mean(np.interp(grid, time, value)))
 
@@ -131,8 +135,7 @@ def mean_current(time, current, start, stop):
     """Charge through a supply over a time window, divided by the window: the
     integral over every timepoint inside it, so that spikes shorter than any
     fixed grid count in full."""
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the data")
+    check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     times = np.concatenate(([start], time[inside], [stop]))
     values = np.concatenate(([np.interp(start, time, current)], current[inside],
