@@ -54,7 +54,9 @@ commit 28fe33f with an empty HOME, on 2026-12-22, with no other run beside it.
 It ended in SIGNOFF FAIL on wf_error at slow_cold alone (5.09 % against 5 %),
 which is now pending. Run ci-1222i on commit 7c4bc26, which adds that
 pending row and the records, gave the same figures and ended in SIGNOFF OPEN
-(50.6 CPU minutes, longest deck 3.47). Every figure is from the
+(50.6 CPU minutes, longest deck 3.47), as did run ci-1222j on commit
+3f52b0b, which changed comments and one window check of the measurements
+(49.5 CPU minutes, longest deck 3.39). Every figure is from the
 schematic with estimated wire loads; no block is drawn or extracted yet,
 although the specification asks for the extracted core on the rows marked
 (x). The limits are the specification's, and every unmet row is in
