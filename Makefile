@@ -20,7 +20,7 @@ STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wak
 CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
 CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
 
-.PHONY: all setup rtl stim frame bench check test signoff mismatch crossings noise clean
+.PHONY: all setup rtl stim frame bench check test signoff mismatch sweep crossings noise clean
 
 all: rtl
 
@@ -54,6 +54,13 @@ bench: setup rtl
 # 30 fixed seeds of the plateau error and the gain at typ
 mismatch: setup rtl
 	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 --out $(BUILD)/mismatch
+
+# WF over a 2 ns injection sweep around the sign change and the largest
+# weights, both weight sets, every corner
+SWEEPS := $(foreach set,reference steep,$(foreach place,sign largest,sweep_$(set)_$(place)))
+
+sweep: setup rtl
+	$(SIGNOFF) sim benches/sweep.toml $(SWEEPS) --corner typ,slow_cold,fast_hot -j $(JOBS) --out $(BUILD)/sweep
 
 # noise budget terms of every block at each corner, estimates from .noise
 noise: setup rtl

@@ -4,7 +4,7 @@ frame bench: whole channel, both speed modes after a SPEED change, gain against 
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/frame.sp
-.options xtrtol=12
+.options reltol=2e-3 xtrtol=12
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid) v(xch.op) v(xch.on) v(xch.s)

@@ -221,6 +221,29 @@ def plan_wf_steep(weights):
     ]
 
 
+# injection sweep: a 2 ns grid over one sampling period around an instant
+SWEEP_OFFSETS = tuple(offset * 1e-9 for offset in range(-10, 10, 2))
+
+
+def largest_sample(weights):
+    """Latest sample of the largest weight magnitude (1..16)."""
+    codes = np.abs(np.asarray(weights))
+    return int(np.flatnonzero(codes == codes.max())[-1]) + 1
+
+
+SWEEP_PLACES = {"sign": peak_sample, "largest": largest_sample}
+
+
+def sweep_plan(place):
+    # The peak frame sets the scale of every point, as in wf.
+    def plan(weights):
+        k = SWEEP_PLACES[place](weights)
+        return ([(20, 0.0, None, "pedestal"), (20, 0.2e-12, (peak_sample(weights), PEAK_OFFSET), "peak")]
+                + [(20, 0.2e-12, (k, offset), f"sample {k} {offset * 1e9:+.0f} ns")
+                   for offset in SWEEP_OFFSETS])
+    return plan
+
+
 def plan_wfsum(weights):
     # A charge before the window is removed by the clamp, so the charge comes
     # just after the first sampling instant and reaches samples 2 to 16.
@@ -261,9 +284,11 @@ PLANS = {
     "wake": plan_wake,
     "stress": plan_stress,
 }
+PLANS.update({f"sweep_{name}_{place}": sweep_plan(place) for name in WEIGHT_SETS for place in SWEEP_PLACES})
 
 # weight set of each bench
 BENCH_WEIGHTS = {"wf_steep": "steep"}
+BENCH_WEIGHTS.update({f"sweep_steep_{place}": "steep" for place in SWEEP_PLACES})
 
 
 def bench_weights(bench):

@@ -47,7 +47,6 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 
 * solver
 * The d_cosim sequencer makes ngspice drop trtol to 1, and 7 is its default.
-* Each deck sets it with xtrtol, and ngspice keeps the first one it reads.
-* With reltol 2e-3 and trtol 12 the figures at typ stay within a tenth of
-* their limits of trtol 7, except wake's (design notes 4.3 and 4.7).
-.options method=gear reltol=2e-3
+* Each deck sets reltol and trtol (as xtrtol) itself: the WF decks need a
+* tighter setting than the others (design notes 4.3, 4.7 and 4.9).
+.options method=gear

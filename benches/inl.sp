@@ -4,7 +4,7 @@ inl bench: nine charges at the WF peak, 20 ns mode
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/inl.sp
-.options xtrtol=12
+.options reltol=2e-3 xtrtol=12
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid)

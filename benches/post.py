@@ -136,13 +136,32 @@ def post_wf(table, weights, vddd, bench="wf"):
     output_error = measure.wf_error_pct(measured_out, target_out, measured_out[0], target_out[0])
     partial_error = measure.wf_error_pct(measured_partials, target_partials,
                                          measured_partials[15], target_out[0])
-    return {"error_pct": max(output_error, partial_error),
-            "output_error_pct": output_error,
-            "partial_error_pct": partial_error}
+    figures = {"error_pct": max(output_error, partial_error),
+               "output_error_pct": output_error,
+               "partial_error_pct": partial_error}
+    if bench.startswith("sweep_"):
+        # worst point of the sweep, as its offset from the sampling instant
+        per_frame = [max(measure.wf_error_pct(measured_out[index:index + 1], target_out[index:index + 1],
+                                              measured_out[0], target_out[0]),
+                         measure.wf_error_pct(measured_partials[16 * index:16 * index + 16],
+                                              target_partials[16 * index:16 * index + 16],
+                                              measured_partials[15], target_out[0]))
+                     for index in range(len(measured_out))]
+        worst = 1 + int(np.argmax(per_frame[1:]))
+        place = frames.SWEEP_PLACES[bench.rsplit("_", 1)[1]](weights)
+        figures["worst_offset_ns"] = 1e9 * (bench_frames[worst + 1].inject - bench_frames[worst + 1].instant(place))
+        figures["worst_point_pct"] = per_frame[worst]
+    return figures
 
 
 def post_wf_steep(table, weights, vddd):
     return post_wf(table, weights, vddd, bench="wf_steep")
+
+
+def sweep_post(bench):
+    def post(table, weights, vddd):
+        return post_wf(table, weights, vddd, bench=bench)
+    return post
 
 
 def post_wfsum(table, weights, vddd):
@@ -197,6 +216,7 @@ POST = {
     "supply": (post_supply, ("i(vdda)", "i(vddd)")),
     "wake": (post_wake, OUTPUTS),
 }
+POST.update({bench: (sweep_post(bench), OUTPUTS + INTEGRATOR) for bench in frames.PLANS if bench.startswith("sweep_")})
 
 
 def cpu_minutes(folder):

@@ -4,7 +4,7 @@ stress bench: terminal-pair voltages of the bootstrapped switches in a full-scal
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/stress.sp
-.options xtrtol=12
+.options reltol=2e-3 xtrtol=12
 
 .tran 1n {tstop}
 

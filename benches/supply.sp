@@ -4,7 +4,7 @@ supply bench: current over a frame and with enable low
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/supply.sp
-.options xtrtol=12
+.options reltol=2e-3 xtrtol=12
 
 .tran 1n {tstop}
 .save i(vdda) i(vddd)

@@ -7,7 +7,7 @@ wake bench: frame begun 2 us after enable, pad at VDDA
 
 * The woken frame is held to 1 % of the settled one, and trtol 12 moved that
 * figure at typ by more than a tenth of its limit, so this deck keeps trtol 7.
-.options xtrtol=7
+.options reltol=2e-3 xtrtol=7
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid)

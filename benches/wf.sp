@@ -4,7 +4,7 @@ wf bench: weighting function swept over injection time, 20 ns mode, reference we
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/wf.sp
-.options xtrtol=12
+.include benches/wf_solver.sp
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid) v(xch.op) v(xch.on)

@@ -4,7 +4,7 @@ wfsum bench: WF plateaus from the integrator partial sums, and the gain
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/wfsum.sp
-.options xtrtol=12
+.include benches/wf_solver.sp
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid) v(xch.op) v(xch.on)

@@ -152,3 +152,22 @@ def test_pin_vectors_of_a_bench():
     # 112 serial bits, one sck rise each
     sck = frames.DIGITAL_PINS.index("sck")
     assert sum(1 for (_, states), (_, before) in zip(rows[1:], rows) if states[sck] and not before[sck]) == 112
+
+
+def test_largest_sample_takes_the_latest():
+    assert frames.largest_sample([-63, -5] + [0] * 12 + [5, 63]) == 16
+    assert frames.largest_sample([0] * 7 + [-63, 40] + [0] * 7) == 8
+    assert frames.largest_sample(frames.read_weights(frames.WEIGHT_SETS["steep"])) == 9
+
+
+def test_sweep_plans_cover_one_period():
+    for bench in ("sweep_reference_sign", "sweep_steep_largest"):
+        weights = frames.bench_weights(bench)
+        place = frames.SWEEP_PLACES[bench.rsplit("_", 1)[1]](weights)
+        bench_frames = frames.frames_for(bench, weights)
+        assert [frame.label for frame in bench_frames[:2]] == ["pedestal", "peak"]
+        offsets = [frame.inject - frame.instant(place) for frame in bench_frames[2:]]
+        assert offsets == pytest.approx(list(frames.SWEEP_OFFSETS), abs=1e-15)
+        assert max(offsets) - min(offsets) + 2e-9 == pytest.approx(2 * frames.CLOCK_PERIOD)
+    assert frames.bench_weights("sweep_steep_sign")[7] == -63
+    assert frames.bench_weights("sweep_reference_sign")[7] == -41

@@ -169,3 +169,23 @@ def test_supply_currents_known_answer():
                                frames.bench_weights("supply"), VDDD)
     assert figures["iactive_ua"] == pytest.approx(1300, rel=1e-3)
     assert figures["ipd_ua"] == pytest.approx(0.5 + 1e6 * 0.2e-12 / 320e-9, rel=1e-3)
+
+
+def test_sweep_finds_its_worst_point():
+    bench = "sweep_reference_sign"
+    weights = frames.bench_weights(bench)
+    table = synthetic(bench, weights)
+    figures = post.POST[bench][0](table, weights, VDDD)
+    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+    # 3 % of the peak added to the last partial sums of the fourth and, smaller,
+    # the seventh sweep point, in both orders
+    peak = SCALE * frames.weighting_function(weights)[frames.peak_sample(weights)]
+    for big, small in ((5, 8), (8, 5)):
+        extra = {big: np.r_[np.zeros(12), np.full(4, 0.03 * peak)],
+                 small: np.r_[np.zeros(12), np.full(4, 0.01 * peak)]}
+        figures = post.POST[bench][0](synthetic(bench, weights, extra=extra), weights, VDDD)
+        offset = frames.SWEEP_OFFSETS[big - 2]
+        assert figures["worst_offset_ns"] == pytest.approx(offset * 1e9, abs=1e-6)
+        assert figures["worst_point_pct"] == pytest.approx(3.0, rel=1e-3)
+        assert figures["error_pct"] == pytest.approx(3.0, rel=1e-3)
