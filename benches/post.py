@@ -149,8 +149,11 @@ def post_wf(table, weights, vddd, bench="wf"):
                      for index in range(len(measured_out))]
         worst = 1 + int(np.argmax(per_frame[1:]))
         place = frames.SWEEP_PLACES[bench.rsplit("_", 1)[1]](weights)
-        figures["worst_offset_ns"] = 1e9 * (bench_frames[worst + 1].inject - bench_frames[worst + 1].instant(place))
+        offsets = [1e9 * (frame.inject - frame.instant(place)) for frame in bench_frames[1:]]
+        figures["worst_offset_ns"] = offsets[worst]
         figures["worst_point_pct"] = per_frame[worst]
+        for offset, error in zip(offsets[1:], per_frame[1:]):
+            figures[f"point_{'m' if offset < 0 else 'p'}{abs(round(offset)):02d}ns_pct"] = error
     return figures
 
 

@@ -189,3 +189,6 @@ def test_sweep_finds_its_worst_point():
         assert figures["worst_offset_ns"] == pytest.approx(offset * 1e9, abs=1e-6)
         assert figures["worst_point_pct"] == pytest.approx(3.0, rel=1e-3)
         assert figures["error_pct"] == pytest.approx(3.0, rel=1e-3)
+        label = f"point_{'m' if offset < 0 else 'p'}{abs(round(offset * 1e9)):02d}ns_pct"
+        assert figures[label] == pytest.approx(3.0, rel=1e-3)
+        assert figures["point_m10ns_pct"] == pytest.approx(0.0, abs=1e-6)
