@@ -693,6 +693,60 @@ the state after the serial load was not separated. The row wf_error at
 slow_cold is therefore pending with 5.09 %, and no circuit change has been
 tried for it yet. The INL, function and loop rows moved far less.
 
+4.9 Solver setting of the WF decks
+----------------------------------
+
+Most of the spread of section 4.8 was numerical. The charge on the floating
+nodes of the channel (s behind Cc, the held bias gates and the top plates) is
+integrated with errors of the order of ngspice's charge tolerance (chgtol,
+1e-14 C by default, 5 % of a 0.2 pC charge), and at a loose reltol the settled
+step that the later samples see moves with the injection time. Such an error
+is found only by a fine sweep of the injection time, so ``make sweep`` runs
+four sweep decks: a 0.2 pC charge at ten times 2 ns apart over one sampling
+period (from 10 ns before to 8 ns after a sampling instant, one charge per
+frame), after a pedestal frame and a peak frame, around the sign change and
+around the latest of the largest weights of each weight set. Their figures
+are the largest error of every partial sum and output and the error of each
+point.
+
+The sweep around the sign change of the reference weights (around sample 8)
+was run on commit d499f9b at the settings below, each once. The settings
+that are converged agree at every point within 0.2 points, and the worst
+point sits 6 ns before the sampling instant at slow_cold and 2 ns before it
+at typ. A truncation tolerance of 12 moves single points by up to 3.5 points,
+and reltol 2.5e-4 stops in the transient operating point with "timestep too
+small". The WF decks (wf, wf_steep, wfsum and the sweeps) therefore include
+``benches/wf_solver.sp`` with reltol 5e-4 and trtol 7, the cheapest of the
+converged settings, which the tighter charge tolerance confirms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - worst point, typ (% of peak)
+     - worst point, slow_cold (% of peak)
+     - CPU minutes, slow_cold
+   * - reltol 5e-4, trtol 7 (kept)
+     - 0.87 at -2 ns
+     - 3.17 at -6 ns
+     - 11.5
+   * - reltol 5e-4, chgtol 1e-16, trtol 7
+     -
+     - 3.28 at -6 ns
+     - 32.8
+   * - reltol 1e-3, chgtol 1e-15, trtol 7
+     - 0.88 at -2 ns
+     - 3.22 at -6 ns
+     - 16.4
+   * - reltol 5e-4, trtol 12
+     -
+     - 5.67 at +6 ns
+     - 12.1
+   * - reltol 2.5e-4, trtol 7
+     -
+     - no operating point
+     -
+
 5 Noise budget
 ==============
 
