@@ -25,6 +25,9 @@ MODES = {20: 20e-9, 160: 160e-9}
 # Points per period of the weight transfer on the linear part of the grid
 POINTS_PER_PERIOD = 64
 
+# Points per period of the longest lag between correlated samples
+LAG_POINTS = 16
+
 # The charge gain is read below this frequency, where Cf alone sets it
 GAIN_BAND = 1e5
 GAIN_FLATNESS = 0.01
@@ -61,15 +64,21 @@ def read_columns(path, columns=2):
     return table
 
 
-def read_spectrum(path):
-    """Frequency and output noise density in V/rtHz, checked."""
-    table = read_columns(path)
+def read_spectrum_table(path, columns):
+    """Rows of frequency, output noise density in V/rtHz and further columns, checked."""
+    table = read_columns(path, columns)
     frequency, density = table[:, 0], table[:, 1]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise NoiseError(f"{path}: frequencies must rise from above zero")
     if np.any(density <= 0):
         raise NoiseError(f"{path}: a noise density is zero or negative")
-    return frequency, density
+    return table
+
+
+def read_spectrum(path):
+    """Frequency and output noise density in V/rtHz, checked."""
+    table = read_spectrum_table(path, 2)
+    return table[:, 0], table[:, 1]
 
 
 def read_gain(path):
@@ -112,6 +121,42 @@ def output_variance(frequency, density, weights, period):
     fine = grid(frequency, period)
     spectrum = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(density ** 2)))
     return float(np.trapezoid(spectrum * weight_transfer(weights, period, fine), fine))
+
+
+def sampled_sum_variance(frequency, densities, coefficients, times, low):
+    """Variance in V^2 of sum_k c_k n_k(t_k), from low upwards.
+
+    Row k of densities is the spectrum of n_k on the common frequencies. Every
+    n_k is taken as one source through its own filter of flat phase, so n_k
+    and n_l have the cross spectrum sqrt(S_k S_l), and
+        var = int |sum_k c_k sqrt(S_k) exp(-j 2 pi f t_k)|^2 df.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    densities = np.atleast_2d(np.asarray(densities, dtype=float))
+    coefficients = np.asarray(coefficients, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if densities.shape != (coefficients.size, frequency.size) or times.shape != coefficients.shape:
+        raise NoiseError("one spectrum, coefficient and time is needed for every sample")
+    if not frequency[0] <= low < frequency[-1]:
+        raise NoiseError(f"the spectra span {frequency[0]:g} to {frequency[-1]:g} Hz "
+                         f"and must start at or below {low:g} Hz")
+    if np.any(densities <= 0):
+        raise NoiseError("a noise density is zero or negative")
+
+    points = [[low], frequency[frequency > low]]
+    lag = np.ptp(times)
+    if lag > 0:
+        step = 1.0 / (LAG_POINTS * lag)
+        points.append(np.arange(np.ceil(low / step) * step, frequency[-1], step))
+    fine = np.unique(np.concatenate(points))
+
+    amplitude = np.zeros(fine.size, dtype=complex)
+    for row, coefficient, time in zip(densities, coefficients, times):
+        if coefficient == 0:
+            continue
+        magnitude = np.exp(np.interp(np.log(fine), np.log(frequency), np.log(row)))
+        amplitude += coefficient * magnitude * np.exp(-2j * np.pi * fine * time)
+    return float(np.trapezoid(np.abs(amplitude) ** 2, fine))
 
 
 def enc_electrons(frequency, density, gain, weights, period):

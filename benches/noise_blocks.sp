@@ -1,8 +1,9 @@
-noise_blocks: output noise of the sampling drivers and output buffers, estimates from .noise
+noise_blocks: back-end noise spectra and CSA charge gain for the budget, estimates from .noise
 * ============================================================================
-* noise_blocks.sp    driver and buffer noise for the noise budget
+* noise_blocks.sp    back-end noise spectra for the noise budget
 * ============================================================================
 
+.include cells/csa.spice
 .include cells/bias.spice
 .include cells/sdrv.spice
 .include cells/refhold.spice
@@ -20,7 +21,6 @@ noise_blocks: output noise of the sampling drivers and output buffers, estimates
 vdda    vdda   0      {vdd}
 ven     en     0      {vdd}
 xbias   en vcmi vocm vclamp ib_csa ib_sda ib_sdb ib_ota ib_bfp ib_bfn vdda 0 bias
-vtcsa   ib_csa 0      0.4
 
 * ----------------------------------------------------------------------------
 * Drivers, top-plate switches and arrays in phase 1
@@ -76,36 +76,86 @@ lholdp  hp     gpo    1e9
 lholdn  hn     gno    1e9
 eholdc  hc     0      value={v(vbpo) + (v(op) + v(on)) / 2 - v(vocm)}
 lholdc  hc     cmx    1e9
-cfp     op     gpo    5p
-cfn     on     gno    5p
-* half-scale code of the arrays in the transfer
-csp     gpo    0      0.64p
-csn     gno    0      0.64p
+cfp     op     gpo    5.044p
+cfn     on     gno    5.044p
+
+* Each input carries the fixed 45 fF of the switches on ip (all bottom plates
+* on vcmi, as in the hold), and a transfer adds the code's units with 1.43 fF
+* of bottom-plate junctions each. Both figures come from an .ac run of the
+* caparray cell at typ. The control block sets the code.
+csp     gpo    0      45f
+csn     gno    0      45f
+
+* ----------------------------------------------------------------------------
+* CSA in the 20 ns mode window, for its charge gain
+* ----------------------------------------------------------------------------
+vrst    rst    0      0
+vrstb   rstb   0      {vddd}
+vclp    clamp  0      0
+vclpb   clampb 0      {vddd}
+vspd    spd    0      0
+vspdb   spdb   0      {vddd}
+xcsa    pad    x      sx     rst rstb clamp clampb spd spdb vclamp ib_csa en vdda 0 csa
+cdet    pad    0      20p
+iq      0      pad    dc 0 ac 1
+
+* As in csa_noise, inductors set the levels that reset, clamp and the bias
+* hold switches leave in the window, and pass nothing above 10 Hz.
+lfb     pad    x      1e9
+lsx     sx     vclamp 1e9
+lhsink  ib_csa     xcsa.ibh    1e9
+lhload  xcsa.vbp   xcsa.vbph   1e9
+lhcasc  xcsa.vbpc  xcsa.vbpch  1e9
+lhfold  xcsa.vref  xcsa.vrefh  1e9
+lhband  vdda       xcsa.band   1e9
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* input capacitances of a transfer
+set unit = 20.016e-15
+set junction = 1.43e-15
+set fixed = 45e-15
+
 noise v(tp) vs dec 40 1e3 1e10
 setplot noise1
 wrdata driver_a.dat onoise_spectrum
+destroy all
 
 noise v(tn) vs dec 40 1e3 1e10
-setplot noise3
+setplot noise1
 wrdata driver_b.dat onoise_spectrum
+destroy all
 
 noise v(outb) vin dec 40 1e3 1e10
-setplot noise5
+setplot noise1
 wrdata buffer.dat onoise_spectrum
+destroy all
 
-noise v(gp,gn) vot dec 40 1e3 1e10
-setplot noise7
-wrdata ota_gate.dat onoise_spectrum
-
+* OTA output in the hold, no unit on the inputs
+alter csp = $fixed
+alter csn = $fixed
 noise v(op,on) vot dec 40 1e3 1e10
-setplot noise9
+setplot noise1
 wrdata ota_out.dat onoise_spectrum
+destroy all
+
+* OTA gates in a transfer of every code. Each file carries its own input and
+* feedback capacitance, which the post script checks against the cells.
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+  alter csp = $code * ($unit + $junction) + $fixed
+  alter csn = $code * ($unit + $junction) + $fixed
+  noise v(gp,gn) vot dec 40 1e3 1e10
+  let input_now = @csp[capacitance]
+  let feedback_now = @cfp[capacitance]
+  setplot noise1
+  let input = onoise_spectrum * 0 + noise2.input_now
+  let feedback = onoise_spectrum * 0 + noise2.feedback_now
+  wrdata ota_gate_{$code}.dat onoise_spectrum input feedback
+  destroy all
+end
 
 ac dec 10 1e5 1e7
 let gain_a = mag(v(tp))
@@ -115,5 +165,13 @@ wrdata gains.dat gain_a gain_b
 ac dec 20 1e5 1e10
 let buffer_gain = mag(v(outb))
 wrdata buffer_ac.dat buffer_gain
+
+* charge gain at x, as csa_noise reads it
+ac dec 10 1e4 1e6
+let vq = mag(v(x))*2*pi*real(frequency)
+wrdata csa_gain.dat vq
+
+setplot
+rusage time
 .endc
 .end

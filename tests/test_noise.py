@@ -148,3 +148,115 @@ def test_solver_check(tmp_path):
         noise.check_solver(tmp_path)
     write_run(tmp_path)
     noise.check_solver(tmp_path)
+
+
+# sampled sums with their own spectra -------------------------------------------
+
+BOLTZMANN = 1.380649e-23
+
+
+def sample_times(period=20e-9):
+    return period * np.arange(1, 17)
+
+
+def one_over_f_variance(level, coefficients, times, low, high):
+    """Closed form of int level/f |sum c_k exp(-j 2 pi f t_k)|^2 df from low to high."""
+    from scipy.special import sici
+    coefficients = np.asarray(coefficients, dtype=float)
+    lag = np.abs(np.subtract.outer(times, times))
+    kernel = np.full(lag.shape, np.log(high / low))
+    off = lag > 0
+    kernel[off] = sici(2 * np.pi * high * lag[off])[1] - sici(2 * np.pi * low * lag[off])[1]
+    return level * float(coefficients @ kernel @ coefficients)
+
+
+def one_over_f(level, low=1e3, high=3.2e9, points=600):
+    frequency = np.logspace(np.log10(low), np.log10(high), points)
+    return frequency, np.sqrt(level / frequency)
+
+
+def test_white_sum_ignores_signs():
+    weights = frames.read_weights().astype(float)
+    top = 64 / 20e-9
+    frequency, density = flat_spectrum(top)
+    expected = DENSITY ** 2 * top * np.sum(weights ** 2)
+    for coefficients in (weights, np.abs(weights)):
+        rows = np.tile(density, (16, 1))
+        result = noise.sampled_sum_variance(frequency, rows, coefficients, sample_times(), frequency[0])
+        assert result == pytest.approx(expected, rel=0.005)
+
+
+def test_one_over_f_sum_magnitudes_against_signs():
+    weights = frames.read_weights().astype(float)
+    level = 1e-10
+    frequency, density = one_over_f(level)
+    rows = np.tile(density, (16, 1))
+    low, high = 2e5, frequency[-1]
+    results = {}
+    for name, coefficients in (("signed", weights), ("magnitude", np.abs(weights))):
+        expected = one_over_f_variance(level, coefficients, sample_times(), low, high)
+        results[name] = noise.sampled_sum_variance(frequency, rows, coefficients, sample_times(), low)
+        assert results[name] == pytest.approx(expected, rel=0.01)
+    # the zero sum cancels the 1/f noise of signed samples only
+    assert results["magnitude"] > 1.5 * results["signed"]
+
+
+def test_correlated_samples_known_answer():
+    # RC noise at tau = T: exp(-|t_k - t_l| / tau) between samples
+    resistance, capacitance = 20e3, 1e-12
+    tau = resistance * capacitance
+    frequency = np.logspace(3, 10, 700)
+    density = np.sqrt(4 * BOLTZMANN * 300 * resistance / (1 + (2 * np.pi * frequency * tau) ** 2))
+    times = sample_times()
+    weights = frames.read_weights().astype(float)
+    lag = np.abs(np.subtract.outer(times, times))
+    for coefficients in (weights, np.abs(weights)):
+        expected = BOLTZMANN * 300 / capacitance * coefficients @ np.exp(-lag / tau) @ coefficients
+        result = noise.sampled_sum_variance(frequency, np.tile(density, (16, 1)), coefficients, times,
+                                            frequency[0])
+        assert result == pytest.approx(expected, rel=0.005)
+
+
+def test_sampled_sum_matches_weight_transfer():
+    weights = frames.read_weights()
+    frequency, density = one_over_f(1e-10)
+    density = np.hypot(density, DENSITY)
+    signed = noise.sampled_sum_variance(frequency, np.tile(density, (16, 1)), weights, sample_times(),
+                                        frequency[0])
+    assert signed == pytest.approx(noise.output_variance(frequency, density, weights, 20e-9), rel=0.005)
+
+
+def test_coherent_and_independent_terms():
+    # two equal white terms add as amplitudes at one instant and as powers far apart
+    frequency, density = flat_spectrum(64 / 20e-9)
+    rows = np.tile(density, (2, 1))
+    single = noise.sampled_sum_variance(frequency, density, [1.0], [0.0], frequency[0])
+    together = noise.sampled_sum_variance(frequency, rows, [1.0, 1.0], [0.0, 0.0], frequency[0])
+    apart = noise.sampled_sum_variance(frequency, rows, [1.0, 1.0], [0.0, 20e-9], frequency[0])
+    assert together == pytest.approx(4 * single, rel=1e-6)
+    assert apart == pytest.approx(2 * single, rel=0.01)
+
+
+def test_own_spectrum_for_each_sample():
+    frequency, density = flat_spectrum(64 / 20e-9)
+    rows = np.vstack([density, 2 * density])
+    single = noise.sampled_sum_variance(frequency, density, [1.0], [0.0], frequency[0])
+    result = noise.sampled_sum_variance(frequency, rows, [1.0, 1.0], [0.0, 20e-9], frequency[0])
+    assert result == pytest.approx(5 * single, rel=0.01)
+
+
+@pytest.mark.parametrize("low", [5e2, 2e9])
+def test_sampled_sum_outside_the_spectrum_fails(low):
+    frequency, density = flat_spectrum(1e9)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_sum_variance(frequency, density, [1.0], [0.0], low)
+
+
+def test_sampled_sum_shapes_fail():
+    frequency, density = flat_spectrum(1e9)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_sum_variance(frequency, np.tile(density, (3, 1)), [1.0, 1.0], [0.0, 1e-8], 1e3)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_sum_variance(frequency, np.tile(density, (2, 1)), [1.0, 1.0], [0.0], 1e3)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_sum_variance(frequency, -density, [1.0], [0.0], 1e3)
