@@ -93,6 +93,7 @@ class Frame:
         self.charge = charge
         self.inject = inject
         self.injects = [] if inject is None else [inject]
+        self.charges = [] if inject is None else [charge]
         self.label = label
 
     @property
@@ -127,15 +128,17 @@ def schedule(first_start, plan):
     """Back-to-back frames; plan holds (mode, charge, offset, label) with the
     injection offset from the nominal sampling instant of a sample, given as
     (sample, seconds), a list of such pairs for one charge at each, or None
-    for no charge. Sample 0 stands for the window start."""
+    for no charge. A place given as (sample, seconds, coulombs) carries its
+    own charge. Sample 0 stands for the window start."""
     frames = []
     start = clock_edge(first_start)
     for mode, charge, where, label in plan:
         frame = Frame(start, mode, charge, None, label)
         if where is not None:
             places = where if isinstance(where, list) else [where]
-            frame.injects = [(frame.window if sample == 0 else frame.instant(sample)) + offset
-                             for sample, offset in places]
+            frame.injects = [(frame.window if place[0] == 0 else frame.instant(place[0])) + place[1]
+                             for place in places]
+            frame.charges = [place[2] if len(place) > 2 else charge for place in places]
             frame.inject = frame.injects[0]
         frames.append(frame)
         start = frame.end + IDLE_CYCLES * CLOCK_PERIOD
@@ -201,12 +204,13 @@ BEFORE_OFFSET = -4e-9
 
 def plan_wf(weights):
     # The zero point and the charge before the peak share a frame: the steps
-    # before the second charge read the first alone.
+    # before the second charge read the first alone. The zero point carries
+    # the full 0.4 pC, so its partial sums reach the negative full scale.
     k = peak_sample(weights)
     return [
         (20, 0.0, None, "pedestal"),
         (20, 0.2e-12, (k, PEAK_OFFSET), "peak"),
-        (20, 0.2e-12, [(0, ZERO_OFFSET), (k, BEFORE_OFFSET)], "zero and before peak"),
+        (20, 0.2e-12, [(0, ZERO_OFFSET, 0.4e-12), (k, BEFORE_OFFSET)], "zero and before peak"),
     ]
 
 
@@ -355,8 +359,10 @@ def charge_source(frames):
     """Triangular current pulses into the pad, 5 ns wide, of the frames' charges."""
     points = [(0.0, 0.0)]
     for frame in frames:
-        for inject in frame.injects if frame.charge else []:
-            peak = 2 * frame.charge / PULSE_WIDTH
+        for inject, charge in zip(frame.injects, frame.charges):
+            if not charge:
+                continue
+            peak = 2 * charge / PULSE_WIDTH
             t0 = inject - PULSE_WIDTH / 2
             points += [(t0, 0.0), (t0 + PULSE_WIDTH / 2, peak), (t0 + PULSE_WIDTH, 0.0)]
     return [(t, f"{v:.6g}") for t, v in points]

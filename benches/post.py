@@ -125,10 +125,12 @@ def post_wf(table, weights, vddd, bench="wf"):
     pedestal = bench_frames[0]
     pedestal_partials = integrator_partials(table, pedestal, 1)
     measured_out, target_out, measured_partials, target_partials = [], [], [], []
+    peak_charge = bench_frames[1].charge
     for frame, value in zip(bench_frames[1:], values[1:]):
-        targets = sum(measure.partial_targets(weights, instants(frame), inject, FRONT_END_TAU, 1,
-                                              FRONT_END_DAMPING)
-                      for inject in frame.injects)
+        targets = sum(charge / peak_charge
+                      * measure.partial_targets(weights, instants(frame), inject, FRONT_END_TAU, 1,
+                                                FRONT_END_DAMPING)
+                      for inject, charge in zip(frame.injects, frame.charges))
         measured_out.append(value - values[0])
         target_out.append(targets[-1])
         measured_partials.extend(integrator_partials(table, frame, 1) - pedestal_partials)

@@ -171,3 +171,15 @@ def test_sweep_plans_cover_one_period():
         assert max(offsets) - min(offsets) + 2e-9 == pytest.approx(2 * frames.CLOCK_PERIOD)
     assert frames.bench_weights("sweep_steep_sign")[7] == -63
     assert frames.bench_weights("sweep_reference_sign")[7] == -41
+
+
+def test_a_place_carries_its_own_charge():
+    plan = [(20, 0.1e-12, [(0, 5e-9, 0.4e-12), (8, -4e-9)], "two")]
+    (frame,) = frames.schedule(100e-9, plan)
+    assert frame.charges == [0.4e-12, 0.1e-12]
+    points = frames.charge_source([frame])
+    times = np.array([t for t, _ in points])
+    values = np.array([float(v) for _, v in points])
+    early = times < frame.window + 10e-9
+    assert np.trapezoid(values[early], times[early]) == pytest.approx(0.4e-12, rel=1e-6)
+    assert np.trapezoid(values, times) == pytest.approx(0.5e-12, rel=1e-6)

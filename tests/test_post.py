@@ -25,11 +25,10 @@ def synthetic(bench, weights, pedestal=None, tau=post.FRONT_END_TAU, extra=None,
     pedestal = np.zeros(16) if pedestal is None else np.asarray(pedestal)
     for index, frame in enumerate(bench_frames):
         partials = np.array(pedestal, dtype=float)
-        if frame.charge:
-            instants = [frame.instant(sample) for sample in range(1, 17)]
-            partials = partials + (SCALE * frame.charge / 0.2e-12
-                                   * sum(measure.partial_targets(weights, instants, inject, tau, 1, damping)
-                                         for inject in frame.injects))
+        instants = [frame.instant(sample) for sample in range(1, 17)]
+        for inject, charge in zip(frame.injects, frame.charges):
+            partials = partials + (SCALE * charge / 0.2e-12
+                                   * measure.partial_targets(weights, instants, inject, tau, 1, damping))
         if extra:
             partials = partials + extra.get(index, 0.0)
         for sample in range(1, 17):
