@@ -5,11 +5,12 @@
 * op falls as ip rises, so each feedback capacitor goes from ip to op and from
 * in to on. cmc sets the top current sources. vbp is their nominal gate
 * voltage, because the tail and top sources are built from the same PMOS finger.
-* The direct input halves (xm1a, xm2a) are wider than the recycled halves, so
-* more of the tail current reaches the output and the output branches stay
-* near 50 uA. The mirrors are short because their pole sets the phase margin
-* at the light codes, and xcop, xcon keep the code 1 crossover below the
-* folding pole.
+* The recycled halves (xm1b, xm2b) are wider than the direct halves and the
+* mirrors copy about 1.9 times, so the output branches stay near 45 uA at typ.
+* Input pairs and mirrors are long to hold the 1/f corner of the input noise
+* below 1 MHz. A mirror ratio near 2 rather than 4 keeps the capacitance on
+* the mirror node low, because its pole sets the phase margin at the light
+* codes. xcop and xcon keep the code 1 crossover below the folding pole.
 
 .subckt ota ip in op on cmc vbp ib en vdda vss
 
@@ -31,16 +32,16 @@ xmtc    rail  enb   vdda  vdda  sg13_lv_pmos w=40u l=0.13u ng=4 as=10.2p ad=10.2
 xmt     tail  vbp   rail  vdda  sg13_lv_pmos w=156u l=0.5u ng=52 as=27.5p ad=27.5p ps=180u pd=180u           $ 173 uA
 
 * input pairs
-xm1a    f1    ip    tail  tail  sg13_lv_pmos w=60u l=0.2u ng=6 as=13.6p ad=13.6p ps=82.7u pd=82.7u           $ direct half, 50 uA, gm/Id 19
-xm1b    d3    ip    tail  tail  sg13_lv_pmos w=40u l=0.2u ng=4 as=10.2p ad=10.2p ps=62u pd=62u               $ recycled half, 30 uA
-xm2a    f2    in    tail  tail  sg13_lv_pmos w=60u l=0.2u ng=6 as=13.6p ad=13.6p ps=82.7u pd=82.7u           $ direct half, 50 uA, gm/Id 19
-xm2b    d4    in    tail  tail  sg13_lv_pmos w=40u l=0.2u ng=4 as=10.2p ad=10.2p ps=62u pd=62u               $ recycled half, 30 uA
+xm1a    f1    ip    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=11 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
+xm1b    d3    ip    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.6p ps=186u pd=186u            $ recycled half, 47 uA, 1/f
+xm2a    f2    in    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=11 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
+xm2b    d4    in    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.6p ps=186u pd=186u            $ recycled half, 47 uA, 1/f
 
-* recycling mirrors, K = 4
-xm3b    d3    d3    vss   vss   sg13_lv_nmos w=4.8u l=0.2u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u         $ mirror unit, short for its pole
-xm3a    f2    d3    vss   vss   sg13_lv_nmos w=19.2u l=0.2u ng=4 as=4.9p ad=4.9p ps=30.4u pd=30.4u           $ 4 units, 94 uA
-xm4b    d4    d4    vss   vss   sg13_lv_nmos w=4.8u l=0.2u ng=1 as=1.63p ad=1.63p ps=10.3u pd=10.3u         $ mirror unit, short for its pole
-xm4a    f1    d4    vss   vss   sg13_lv_nmos w=19.2u l=0.2u ng=4 as=4.9p ad=4.9p ps=30.4u pd=30.4u           $ 4 units, 94 uA
+* recycling mirrors, 2.5 um units, K = 1.875
+xm3b    d3    d3    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
+xm3a    f2    d3    vss   vss   sg13_lv_nmos w=37.5u l=0.55u ng=15 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
+xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
+xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.5u l=0.55u ng=15 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
 
 * output branches
 xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
@@ -67,16 +68,19 @@ xcop    op    vss   cap_cmim w=15u l=15u                                        
 xcon    on    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
 
 * wire load
-* op and on carry the bottom plate of CF (Metal5, about 32 fF to substrate for
-* the 57.9 um plate by the kit's rfcmim oxide term) and about 150 um of routing
-* to CF, the CMFB, the output short and the buffers. Drop these when the cell
-* is extracted, and the plate share of cw_op, cw_on once caparray is.
-cw_f1   f1    vss   10f
-cw_f2   f2    vss   10f
-cw_d3   d3    vss   10f
-cw_d4   d4    vss   10f
-cw_tail tail  vss   15f
-cw_op   op    vss   50f
-cw_on   on    vss   50f
+* op and on carry the bottom plate of CF (Metal5, about 26 fF to substrate for
+* the 50.8 um plate by the kit's rfcmim oxide term) and about 150 um of routing
+* to CF, the CMFB, the output short and the buffers. The tail, folding and
+* mirror nodes each join devices of 40 um to 60 um of drawn length, so their
+* routes are taken as 100 um for the tail and 80 um for the others. Drop these
+* when the cell is extracted, and the plate share of cw_op, cw_on once
+* caparray is.
+cw_f1   f1    vss   20f
+cw_f2   f2    vss   20f
+cw_d3   d3    vss   20f
+cw_d4   d4    vss   20f
+cw_tail tail  vss   30f
+cw_op   op    vss   44f
+cw_on   on    vss   44f
 
 .ends ota
