@@ -4,10 +4,10 @@
 * Unit capacitor Cu is cap_cmim 3.6 um x 3.6 um: 1.5 fF/um2 x 12.96 um2 plus
 * 0.04 fF/um x 14.4 um = 20.016 fF at the typical corner. Every bit is built
 * from identical units in parallel, so the bit ratios hold exactly, perimeter
-* term included, at every corner. Each CF is one cap_cmim of 57.935 um x
-* 57.935 um = 5043.97 fF at the typical corner. Nominal ratios (typical):
-*   Cu / CF        = 20.016 / 5043.97    = 3.96830e-3   (1 / 251.997)
-*   63 Cu / CF     = 1261.008 / 5043.97  = 0.250003
+* term included, at every corner. Each CF is one cap_cmim of 50.825 um x
+* 50.825 um = 3882.90 fF at the typical corner. Nominal ratios (typical):
+*   Cu / CF        = 20.016 / 3882.90    = 5.15491e-3   (1 / 193.990)
+*   63 Cu / CF     = 1261.008 / 3882.90  = 0.324759
 * The perimeter term does not scale with the corner, so the ratio moves by
 * -0.24 % at the wcs corner and +0.27 % at the bcs corner.
 *
@@ -18,8 +18,8 @@
 *   short         p2   boost   tp to tn               0.30-0.50 all        110 ohm x 0.69 pF = 0.08 ns
 *   cm_k (x2)     cm_k NMOS    bottom plates to vcmi  0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
 *   a_k, b_k      a_k, b_k     bottom plates to ip/in 0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
-*   reset_in      rsti NMOS    ip, in to vcmi         0.27/0.30/0.33       1.1 kohm x 5.5 pF = 6.1 ns
-*   reset_out     rsti boost   op to on               0.54/0.60/0.66       300 ohm x 2.8 pF = 0.84 ns
+*   reset_in      rsti NMOS    ip, in to vcmi         0.27/0.30/0.33       1.1 kohm x 4.3 pF = 4.8 ns
+*   reset_out     rsti boost   op to on               0.54/0.60/0.66       300 ohm x 2.2 pF = 0.67 ns
 * A bootstrapped switch holds its gate at the passed level plus 0.75 to 0.8
 * VDDA while on, from a capacitor charged to VDDA while off. The gate reaches
 * about 2 V at fast_hot, but only the gate-bulk voltage of the main device
