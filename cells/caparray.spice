@@ -127,8 +127,8 @@ xri_p    ip    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68
 xri_n    in    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ CF reset
 
 * feedback capacitors
-xcf_p    ip    op    cap_cmim w=57.935u l=57.935u                                                        $ 252 Cu
-xcf_n    in    on    cap_cmim w=57.935u l=57.935u                                                        $ 252 Cu
+xcf_p    ip    op    cap_cmim w=50.825u l=50.825u                                                        $ 194 Cu
+xcf_n    in    on    cap_cmim w=50.825u l=50.825u                                                        $ 194 Cu
 
 * bit 0
 xup0_0   tp    bp0   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square
