@@ -43,6 +43,13 @@ let level_mid = (level_low + level_high)/2
 set levellow  = "$&level_low"
 set levelmid  = "$&level_mid"
 set levelhigh = "$&level_high"
+
+* The integrator output swings 0.3 V either side of VOCM, past the fixed
+* levels at 1.08 V, so both ends of that swing are checked as well.
+let level_swing_low  = v(vdda)/2 - 0.3
+let level_swing_high = v(vdda)/2 + 0.3
+set levelswinglow  = "$&level_swing_low"
+set levelswinghigh = "$&level_swing_high"
 set failed = 0
 
 alter vin dc=$levellow
@@ -91,6 +98,36 @@ if (pm_point <= 0) | (pm_point >= 180)
 end
 set pmhigh = "$&pm_point"
 
+alter vin dc=$levelswinglow
+ac dec 50 10k 2g
+let loop = v(out)/(1 - v(out))
+let loop_phase = cph(loop)
+let pm_point = -1000
+meas ac pm_point find loop_phase when vm(loop)=1 fall=1
+if pm_point < -999
+  set failed = 1
+end
+let pm_point = 180 + pm_point*180/pi
+if (pm_point <= 0) | (pm_point >= 180)
+  set failed = 1
+end
+set pmswinglow = "$&pm_point"
+
+alter vin dc=$levelswinghigh
+ac dec 50 10k 2g
+let loop = v(out)/(1 - v(out))
+let loop_phase = cph(loop)
+let pm_point = -1000
+meas ac pm_point find loop_phase when vm(loop)=1 fall=1
+if pm_point < -999
+  set failed = 1
+end
+let pm_point = 180 + pm_point*180/pi
+if (pm_point <= 0) | (pm_point >= 180)
+  set failed = 1
+end
+set pmswinghigh = "$&pm_point"
+
 * small-step cross-check at the middle level
 alter vin dc=$levelmid
 tran 0.05n 300n
@@ -109,6 +146,8 @@ if $failed eq 0
   let pm_low_deg  = $pmlow
   let pm_mid_deg  = $pmmid
   let pm_high_deg = $pmhigh
+  let pm_swing_low_deg  = $pmswinglow
+  let pm_swing_high_deg = $pmswinghigh
   let pm_deg = pm_low_deg
   if pm_mid_deg < pm_deg
     let pm_deg = pm_mid_deg
@@ -116,10 +155,18 @@ if $failed eq 0
   if pm_high_deg < pm_deg
     let pm_deg = pm_high_deg
   end
+  if pm_swing_low_deg < pm_deg
+    let pm_deg = pm_swing_low_deg
+  end
+  if pm_swing_high_deg < pm_deg
+    let pm_deg = pm_swing_high_deg
+  end
   let overshoot_pct = 100*(peak - final)/step
   echo "pm_low_deg = $&pm_low_deg"
   echo "pm_mid_deg = $&pm_mid_deg"
   echo "pm_high_deg = $&pm_high_deg"
+  echo "pm_swing_low_deg = $&pm_swing_low_deg"
+  echo "pm_swing_high_deg = $&pm_swing_high_deg"
   echo "pm_deg = $&pm_deg"
   echo "overshoot_pct = $&overshoot_pct"
 else
