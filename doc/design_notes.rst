@@ -718,6 +718,10 @@ and reltol 2.5e-4 stops in the transient operating point with "timestep too
 small". The WF decks (wf, wf_steep, wfsum and the sweeps) therefore include
 ``benches/wf_solver.sp`` with reltol 5e-4 and trtol 7, the cheapest of the
 converged settings, which the tighter charge tolerance confirms.
+Run ci-1223a (``.ci/run`` on a clean clone of commit a406cdc) read wf at
+0.82 %, 3.88 % and 1.64 % of peak at typ, slow_cold and fast_hot, and
+wf_steep at 1.48 %, 4.24 % and 1.84 %. Each WF deck took 4.4 to 4.8 CPU
+minutes, against 1.4 to 2.1 at the looser setting.
 
 .. list-table::
    :header-rows: 1
