@@ -1,10 +1,12 @@
-inl bench: nine charges at the WF peak, 20 ns mode
+inl bench: four charges and a pedestal at the WF peak, 20 ns mode
 * ============================================================================
 * inl.sp    linearity of the channel at the WF peak
 * ============================================================================
 .include benches/harness.sp
 .include benches/stim/inl.sp
-.options reltol=2e-3 xtrtol=12
+* With CF of 194 units the channel decks' reltol 2e-3 and trtol 12 read inl
+* at slow_cold 0.07 % against 0.18 % converged (design notes 4.9).
+.options reltol=1e-3 xtrtol=7
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid)
