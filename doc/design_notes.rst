@@ -347,6 +347,63 @@ which was checked on wf and inl at typ only; for this row it reads high. The
 array, CMFB and CSA changes were each swapped back in turn and are not the
 cause. A buffered vcmi of 10 uA to 20 uA is the fix and was not finished.
 
+2.19 Feedback capacitors of 194 units
+-------------------------------------
+
+With CF of 252 units the integrator swung 0.44 V differential at full scale,
+while the OTA output stays linear to 0.25 V from each rail, which leaves
+0.29 V on each side at 1.08 V. CF is now 194 units (one cap_cmim of 50.825 um
+square, 3882.9 fF at typ), so the back end sees 1.30 times the signal and
+the noise of the buffers, the OTA hold and the CF reset falls by as much in
+electrons. The frame deck at slow_cold reads a full scale of 0.515 V
+differential, and the zero point of wf now carries the full 0.4 pC at the
+start of the window, whose partial sums reach the negative full scale. With
+the larger swing the channel decks' solver setting no longer served inl
+(section 4.9).
+
+2.20 OTA input 1/f noise
+------------------------
+
+The OTA's input pairs (L = 0.2 um) put the 1/f corner of its input noise near
+3.4 MHz at fast_hot, inside the band that the weights pass. A longer pair at
+the old width fell into moderate inversion (gm/Id 15 to 9) and raised the
+white density from 7.8 to 11.4 nV/rtHz, so the pairs are now 110 um and
+160 um at L = 0.5 um, kept near weak inversion. Longer mirrors at the old
+ratio of 4 cost too much margin: four times the area gave 55.6 degrees at
+fast_hot and nine times 48.5, because about 70 % of the effective gm passes
+through the mirror, whose pole and zero sit a factor of about 3 apart. The
+mirrors are now 0.55 um long at a ratio of 1.875, with the recycled halves
+wider than the direct ones to keep the output branch current. Their
+drains load the folding and mirror nodes more, so those wire estimates went
+to 20 fF and the tail to 30 fF.
+
+The 1/f corner (a fit of A/f + B from 1 kHz to 30 MHz to the OTA gate
+spectrum of noise_blocks, an estimate from ``.noise``) fell from 3.37 MHz to
+722 kHz at fast_hot, 610 kHz at typ and 477 kHz at slow_cold, and the white
+density from 7.8 to 6.9 nV/rtHz at fast_hot. Copies with the 1/f terms of one
+group of devices removed split the 722 kHz into 253 kHz from the mirror
+diodes, 155 kHz from the mirror outputs, 162 kHz from the recycled halves,
+37 kHz from the direct halves and 112 kHz from the top sources. A corner of
+300 kHz would need about 2.5 times the mirror area, with the margin loss
+above, and larger top sources, whose gate load divides the CMFB hold. Above
+the 203 kHz limit of the budget (section 5) the 1/f share of the OTA term is
+now small, so this was not pursued. ota_loop reads 63.7, 64.2 and 61.7
+degrees at typ, slow_cold and fast_hot, and the CM loop 69.8, 71.5 and 69.0.
+
+2.21 Output buffers over the wider swing
+----------------------------------------
+
+Each buffer input now moves over VOCM +-0.26 V. A debug deck of one buffer
+with its 1 pF load read a gain error within -0.96 % to +0.45 % over +-0.3 V at
+slow_cold and offsets of 0.9 mV to 2.1 mV, and buf_loop now also judges the
+margin at VDD/2 +-0.3 V (70.3 to 74.1 degrees, 63.9 at the upper level at
+fast_hot). A single input pair would be quieter (a PMOS pair alone reads
+187 uV against 213 uV at fast_hot), but neither type covers the range at
+slow_cold: the PMOS pair collapses above VOCM + 0.075 V (131 mV off at
++0.3 V) and the NMOS pair below VOCM - 0.15 V, and one subcircuit serves both
+outputs. The buffer is unchanged. The whole drop of its term, 1577 e to
+1214 e at fast_hot (section 5), comes from the larger signal.
+
 3 Measurements
 ==============
 
@@ -757,82 +814,99 @@ minutes, against 1.4 to 2.1 at the looser setting.
 The 20 ns mode noise of the channel is budgeted below term by term, in
 electrons rms at the CSA output for the reference weights. The CSA term is
 csa_noise, and the driver, OTA and buffer terms come from noise_blocks: each
-is a ``.noise`` spectrum on Sparse 1.3, integrated through the transfer of the
-16 weights where the term is sampled at every instant, or over all
-frequencies where it is sampled once in the hold, so each is an estimate from
-``.noise``. The bottom-plate kT/C (2kT Cu sum|w| on CF), the kT/CF left by the
-integrator reset and the shot noise of the 100 pA leakage are closed forms.
-The OTA transfer term is the noise that its gates carry in a transfer with a
-half-scale code (0.64 pF on each input) and CF as feedback, which each
-transfer leaves on the selected units; the hold term is its output noise
-within the band of the output buffers. The table gives run noise-1222b (``make
-noise`` on the schematic of the channel as committed, with the first-cut
-sampling drivers of section 2.16).
+is a ``.noise`` spectrum on Sparse 1.3, so each is an estimate from
+``.noise``. Every term is referred to the charge through the CSA's charge
+gain at x, which noise_blocks simulates at its corner as csa_noise does
+(0.0996, 0.0906 and 0.1079 uV per electron at typ, slow_cold and fast_hot,
+against 0.100 from the nominal Cf), and through the simulated driver gain.
+
+The terms are summed as follows.
+
+* The drivers' noise rides on the sampled signal, so it is integrated
+  through the transfer of the signed weights.
+* Every transfer leaves abs(w) Cu vn on CF, with vn the OTA's gate
+  difference in a transfer of that code, whichever array reaches ip. The
+  OTA's noise therefore enters with the magnitude of each weight, its 1/f
+  part does not cancel in the zero-sum weights, and it adds coherently with
+  the hold term (the OTA's output noise in the buffers' band) at low
+  frequency. The deck runs the gate spectrum for every code from 1 to 63
+  with the code's units and bottom-plate junctions on each input, and the
+  budget sums the 16 transfers and the hold as correlated samples of one
+  source, each with its own spectrum.
+* The bottom-plate kT/C (2kT Cu sum abs(w) on CF), the kT/CF left by the
+  integrator reset and the shot noise of the 100 pA leakage are closed
+  forms.
+* The pedestal frame before each charge frame is subtracted, which removes
+  noise much slower than the 440 ns frame spacing. For 1/f noise that
+  difference passes the same variance as a sharp limit at exp(-gamma)/(2 pi
+  T), 203 kHz, so every spectrum is integrated from 203 kHz up. The budget
+  counts the noise of one frame.
+
+The table below gives three runs of csa_noise and noise_blocks through
+``signoff sim``, each at the three corners: noise-1223a on commit 1f29347
+(CF of 252 units and the first OTA, the circuit of run ci-1223a),
+noise-1223b on commit 88e2190 with the OTA of commit a406cdc put back (CF of
+194 units, section 2.19), and noise-1223c on commit 88e2190 (the OTA of
+section 2.20). The buffers are unchanged throughout
+(section 2.21). Each cell gives typ / slow_cold / fast_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Term
-     - typ
-     - slow_cold
-     - fast_hot
-     - Budget of the plan
+     - noise-1223a
+     - noise-1223b (CF 194)
+     - noise-1223c (CF 194, OTA 1/f)
    * - CSA, with its bias held
-     - 1371
-     - 1319
-     - 1437
-     - 1200
+     - 1371 / 1319 / 1437
+     - 1371 / 1319 / 1437
+     - 1371 / 1319 / 1437
    * - Sampling drivers and top plates
-     - 862
-     - 785
-     - 944
-     - 450
+     - 866 / 866 / 876
+     - 866 / 866 / 876
+     - 866 / 866 / 876
    * - Bottom-plate kT/C of the arrays
-     - 430
-     - 395
-     - 470
-     - 400
-   * - OTA, transfers and hold
-     - 964
-     - 800
-     - 1139
-     - 300
+     - 436 / 440 / 440
+     - 436 / 440 / 440
+     - 436 / 440 / 440
+   * - OTA, transfers and hold together
+     - 872 / 798 / 946
+     - 823 / 755 / 892
+     - 620 / 587 / 657
    * - Integrator reset on CF
-     - 228
-     - 210
-     - 249
-     - 250
+     - 231 / 233 / 233
+     - 203 / 205 / 205
+     - 203 / 205 / 205
    * - Output buffers
-     - 1413
-     - 1179
-     - 1698
-     - 450
+     - 1418 / 1295 / 1577
+     - 1092 / 997 / 1214
+     - 1092 / 997 / 1214
    * - Detector leakage
-     - 9
-     - 9
-     - 9
-     - 10
+     - 9 / 9 / 9
+     - 9 / 9 / 9
+     - 9 / 9 / 9
    * - Total (root sum of squares)
-     - 2405
-     - 2142
-     - 2724
-     - 1500
+     - 2376 / 2248 / 2542
+     - 2175 / 2071 / 2310
+     - 2106 / 2016 / 2230
 
-The total reads 2724 e at fast_hot against the 1800 e that the budget allows,
-and it is pending with that figure. The plan's budget missed two terms of the
-back end by about a factor of three. The output buffers drive the 1 pF ADC
-capacitor, and the second stage and nulling resistor of a Miller buffer each
-add about kT/CL above the loop's unity-gain frequency, so the two buffers can
-reach only about 1100 e at the 0.18 uV per electron that the 0.44 V
-differential full scale leaves at the output (section 2.13). The OTA's
-input noise of 4.2 nV/rtHz, with its 1/f corner near 3 MHz where the weights
-pass most, is sampled onto the units by every transfer. Three attempts on the
-largest terms are recorded in sections 2.6, 2.13 and 2.16 (CSA 9302 e to
-1437 e, buffers 1974 e to 1698 e, drivers 1000 e to 737 e in a redesign that
-was not kept). The rest needs a larger signal at the back end or more current
-than the 1.4 mA allows. With these terms the 2000 e row of the specification
-is out of reach at fast_hot for the reference weights, and the model will
-show how much the optimum weights recover.
+The earlier method (run noise-1222b) took the OTA through the signed weights
+with one half-scale spectrum and referred the back end through the nominal
+Cf, and read 2405, 2142 and 2724 e. The OTA term depends on the low-frequency
+limit: in run noise-1223a it reads 1246 e at fast_hot from 1 kHz, 992 e from
+100 kHz and 946 e from 203 kHz. The CSA term moves by less than 0.1 % when it
+is cut at 203 kHz as well.
+
+The total reads 2230 e at fast_hot against the 1800 e that the budget
+allows, and it is pending with that figure. The output buffers drive the
+1 pF ADC capacitor, and the second stage and nulling resistor of a Miller
+buffer each add about kT/CL above the loop's unity-gain frequency, so their
+term falls only with a larger signal at the output (sections 2.13 and 2.21).
+Three attempts on the largest terms are recorded in sections 2.6, 2.13 and
+2.16 (CSA 9302 e to 1437 e, buffers 1974 e to 1698 e, drivers 1000 e to
+737 e in a redesign that was not kept), and CF and the OTA in sections 2.19
+and 2.20. About half of the CSA's white noise at fast_hot comes from neither
+its input device nor its sink, and that source has not been found yet.
 
 6 Range crossings
 =================
