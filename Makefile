@@ -53,7 +53,7 @@ bench: setup rtl
 
 # 30 fixed seeds of the plateau error and the gain at typ
 mismatch: setup rtl
-	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 --out $(BUILD)/mismatch
+	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 -j $(JOBS) --out $(BUILD)/mismatch
 
 # WF over a 2 ns injection sweep around the sign change and the largest
 # weights, both weight sets, every corner
