@@ -978,3 +978,52 @@ at node en, as section 4.6 describes.
 worst. Run mm-1222 (commit 7bdedff, with analog pins and trtol 7) had read
 0.69 %, 0.28 % and 1.33 %, and 2.06 %, 1.29 % and 4.96 %. Run mm-1222b stopped
 at seed 16 (section 4.6).
+
+8 Injection sweeps
+==================
+
+``make sweep`` runs the four sweep decks of section 4.9 at typ, slow_cold and
+fast_hot. Each figure is the largest WF error of a sweep over the 16 partial
+sums and the output (in % of peak), with the offset of its worst point from
+the sampling instant that the sweep is centred on: sample 8 at the sign
+change of both sets, sample 16 for the largest reference code and sample 9
+for the largest steep code. The table below gives run sweep-1223a on commit
+63a30d8 (CF of 252 units and the first OTA, the circuit of run ci-1223a).
+Each cell gives typ / slow_cold / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - worst point (% of peak)
+     - its offset (ns)
+     - output alone (% of peak)
+   * - reference, sign change
+     - 0.87 / 3.17 / 1.86
+     - -2 / -6 / -10
+     - 0.53 / 2.09 / 1.63
+   * - reference, largest code
+     - 0.66 / 1.97 / 2.09
+     - -2 / -8 / -10
+     - 0.66 / 1.97 / 2.09
+   * - steep, sign change
+     - 1.65 / 5.98 / 4.88
+     - -2 / -10 / -8
+     - 1.25 / 5.97 / 4.88
+   * - steep, largest code
+     - 1.27 / 2.47 / 3.47
+     - -2 / -4 / -10
+     - 1.26 / 1.82 / 2.67
+
+The errors change smoothly with the offset, which a numerical error would
+not do (compare the trtol 12 row of section 4.9), so they are the circuit's.
+They peak for charges that arrive 6 ns to 10 ns before an instant, where the
+front end (a nominal 5.49 ns, two damped poles) has delivered only part of
+the charge when the instant samples it, and its speed at slow_cold and
+fast_hot differs from the nominal response that the targets assume. The
+steep set has codes of 63 on both sides of the sign change, so the part that
+moves from one sample to the next changes the output by 126 code units per
+unit of charge, against 82 for the reference set. The wf and wf_steep decks
+sampled none of these phases: they read 3.88 % and 4.24 % at slow_cold in run
+ci-1223a, where the steep sweep reads 5.98 %. Each sweep deck took 15 to 22
+CPU minutes beside about eight other runs.
