@@ -780,6 +780,54 @@ Run ci-1223a (``.ci/run`` on a clean clone of commit a406cdc) read wf at
 wf_steep at 1.48 %, 4.24 % and 1.84 %. Each WF deck took 4.4 to 4.8 CPU
 minutes, against 1.4 to 2.1 at the looser setting.
 
+Every other channel deck was compared with reltol 5e-4 and trtol 7 at the
+corner where its row is tightest, each run once on commit a84c1e4 (CF of 194
+units and the OTA of section 2.20). The table below gives the figures. inl
+at slow_cold moved by a fifth of its limit, so the inl deck now runs at
+reltol 1e-3 and trtol 7, which agrees with reltol 5e-4. The other decks keep
+reltol 2e-3 and trtol 12 (wake trtol 7), since each of their figures stays
+within a tenth of its limit. The stress figure reads 1.43 V at the tighter
+setting, which the pending row gate_stress carries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - channel setting
+     - reltol 1e-3, trtol 7
+     - reltol 5e-4, trtol 7
+     - a tenth of the limit
+   * - inl, slow_cold (% of 0.4 pC)
+     - 0.069
+     - 0.171
+     - 0.177
+     - 0.05
+   * - function, slow_cold (%)
+     - 12.15
+     -
+     - 11.63
+     - 1.5
+   * - wake, typ (%)
+     - 0.147
+     -
+     - 0.060
+     - 0.1
+   * - iactive, typ (uA)
+     - 1299.6
+     -
+     - 1298.8
+     - 140
+   * - ipd, fast_hot (uA)
+     - 1.19
+     -
+     - 1.16
+     - 0.2
+   * - stress, fast_hot (V)
+     - 1.370
+     -
+     - 1.425
+     - 0.132
+
 .. list-table::
    :header-rows: 1
 
