@@ -231,3 +231,101 @@ it. Figures name their runs, which the README lists.
      - A faster CSA (more gm in the input device) and a nominal front end of
        two damped poles fitted to it; a steep set in weights/steep.txt.
      - wf_steep and its own row wf_error_steep at every corner
+
+3 Findings on the schematic channel
+===================================
+
+The schematic channel of run ci-1222h was read at a second design review,
+which reproduced its figures on a clean clone and measured E6, E7, E9 and E10
+on the schematic under several solver settings. Each finding below carries
+its failing case, the fix taken or the reason for none, and the bench or run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The budget took the OTA's gate noise through the signed weights with
+       one half-scale spectrum, although every transfer leaves abs(w) Cu vn
+       on CF, and the OTA's input pairs (L = 0.2 um) put its 1/f corner near
+       3.4 MHz.
+     - serious
+     - The budget sums the 16 transfers and the hold as correlated samples
+       with abs(w) and each code's own spectrum, from the 203 kHz that the
+       pedestal subtraction sets (design notes 5). Input pairs at L = 0.5 um
+       and mirrors at 0.55 um with a ratio of 1.875: 1/f corner 722 kHz at
+       fast_hot, OTA term 946 e to 657 e (design notes 2.20).
+     - noise_blocks (make noise, runs noise-1223a to noise-1223c), ota_loop
+   * - E2
+     - Every back-end term was referred through the nominal Cf, 6 % high at
+       fast_hot and 12 % low at slow_cold.
+     - serious
+     - noise_blocks simulates the CSA's charge gain at its corner, and every
+       term is referred through it.
+     - noise_blocks at every corner
+   * - E3
+     - About half of the CSA's white noise power at fast_hot comes from
+       neither its input device nor its sink.
+     - serious
+     - Not yet addressed. The gain-boost amplifier's path through the sink
+       is the first suspect (design notes 2.7).
+     - csa_noise and csa_enc20
+   * - E4
+     - The integrator swung 0.44 V differential at full scale where the OTA
+       allows about 0.58 V, and the wf zero point carried only 0.2 pC.
+     - serious
+     - CF of 194 units (design notes 2.19); the wf zero point carries 0.4 pC,
+       whose partial sums reach the negative full scale; buf_loop also
+       judges VDD/2 +-0.3 V. No single-type buffer pair covers the range at
+       slow_cold (design notes 2.21).
+     - inl, frame, wf, buf_loop
+   * - E5
+     - Current is the weakest noise lever, and the levers that cost no
+       current were not taken in order.
+     - serious
+     - CF and the OTA's 1/f are taken (2542 e to 2230 e at fast_hot, design
+       notes 5). The other levers (a driver output capacitor, a pole at x in
+       the 20 ns mode) are not yet addressed.
+     - the noise budget, then the model
+   * - E6
+     - The WF figure at slow_cold was mostly solver error (5.09 % at the
+       channel decks' setting, 3.88 % converged).
+     - serious (measured)
+     - The WF decks include benches/wf_solver.sp with reltol 5e-4 and trtol
+       7, which reltol 5e-4 with chgtol 1e-16 confirms (design notes 4.9);
+       inl moved to reltol 1e-3 and trtol 7, and every other deck was
+       compared at its tightest corner.
+     - wf, wf_steep, wfsum at every corner
+   * - E7
+     - A 4 pC charge leaves the next frame up to 16 % of full scale off at
+       slow_cold, with the clamp switch's junctions forward-biased.
+     - serious (measured)
+     - Not yet addressed.
+     - none yet
+   * - E8
+     - The steep set read 4.58 % at slow_cold at the channel decks' setting.
+     - minor (measured)
+     - wf_steep runs at the converged setting and now samples the worst
+       phase of its sweep, where it fails (design notes 8).
+     - wf_steep and its own row wf_error_steep
+   * - E9
+     - The mismatch gain spread was half solver error (sigma 1.84 % against
+       0.99 % over six seeds).
+     - serious (measured)
+     - make mismatch at the converged setting (design notes 7). The source
+       of the remaining spread is not yet addressed.
+     - make mismatch; function
+   * - E10
+     - ngspice's defaults are not converged for every injection time (up to
+       7.04 % of peak at typ in a 2 ns sweep).
+     - serious (measured)
+     - make sweep runs a 2 ns sweep over one period around the sign change
+       and the largest code of both weight sets at every corner (design
+       notes 8), and wf and wf_steep sample the worst phase that it finds.
+     - make sweep, wf, wf_steep
