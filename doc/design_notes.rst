@@ -1027,6 +1027,16 @@ worst. Run mm-1222 (commit 7bdedff, with analog pins and trtol 7) had read
 0.69 %, 0.28 % and 1.33 %, and 2.06 %, 1.29 % and 4.96 %. Run mm-1222b stopped
 at seed 16 (section 4.6).
 
+Run mm-1223a (commit f8369f2, CF of 194 units and the OTA of section 2.20,
+wfsum at reltol 5e-4 and trtol 7) read a plateau error of 0.45 % mean,
+0.20 % sigma and 1.08 % worst, and a gain error of 1.36 % mean, 0.90 %
+sigma and 0.03 % to 3.96 % over the 30 seeds. The gain spread is less than
+half of run mm-1222c's 2.38 % sigma, which was mostly solver error (section
+4.9). A sigma of 0.90 % leaves about 2.7 % of untrimmed gain spread between
+channels at three sigma, on top of the corner gain of section 4.9 (function
+11.6 % at slow_cold). The source of this spread was not separated; the two
+sampling drivers' gains are the first suspects.
+
 8 Injection sweeps
 ==================
 
