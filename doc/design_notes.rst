@@ -1033,8 +1033,8 @@ wfsum at reltol 5e-4 and trtol 7) read a plateau error of 0.45 % mean,
 sigma and 0.03 % to 3.96 % over the 30 seeds. The gain spread is less than
 half of run mm-1222c's 2.38 % sigma, which was mostly solver error (section
 4.9). A sigma of 0.90 % leaves about 2.7 % of untrimmed gain spread between
-channels at three sigma, on top of the corner gain of section 4.9 (function
-11.6 % at slow_cold). The source of this spread was not separated; the two
+channels at three sigma, on top of the corner gain that the function row
+reads at slow_cold. The source of this spread was not separated; the two
 sampling drivers' gains are the first suspects.
 
 8 Injection sweeps
