@@ -1085,3 +1085,38 @@ unit of charge, against 82 for the reference set. The wf and wf_steep decks
 sampled none of these phases: they read 3.88 % and 4.24 % at slow_cold in run
 ci-1223a, where the steep sweep reads 5.98 %. Each sweep deck took 15 to 22
 CPU minutes beside about eight other runs.
+
+Run sweep-1223b (``make sweep`` on commit 677a458, CF of 194 units and the
+OTA of section 2.20, run as two calls of the target, the sign-change sweeps
+first) gave the figures below. The errors barely moved with CF and the OTA,
+as expected of a front-end error. The worst phase of both sign-change
+sweeps at slow_cold is now 10 ns before the instant of sample 8, so the
+charge before the peak in wf and wf_steep sits there. The steep set misses
+the 5 % of its own row at slow_cold at that phase, and the row is pending
+with 6.04 %. The steep largest-code sweep at typ stopped at 4.046 us, 1 ns
+after a top-plate switch closed, with "timestep too small" at node pad,
+another case of section 4.6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - worst point (% of peak)
+     - its offset (ns)
+     - output alone (% of peak)
+   * - reference, sign change
+     - 0.84 / 3.07 / 1.74
+     - -2 / -10 / -10
+     - 0.53 / 2.12 / 1.64
+   * - reference, largest code
+     - 0.66 / 1.90 / 2.05
+     - -2 / -8 / -10
+     - 0.66 / 1.90 / 2.05
+   * - steep, sign change
+     - 1.48 / 6.04 / 4.91
+     - -2 / -10 / -8
+     - 1.25 / 6.00 / 4.91
+   * - steep, largest code
+     - stopped / 2.48 / 3.50
+     - - / -6 / -10
+     - - / 1.73 / 2.65
