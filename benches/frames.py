@@ -204,14 +204,15 @@ BEFORE_OFFSET = -10e-9
 
 
 def plan_wf(weights):
-    # The zero point and the charge before the peak share a frame: the steps
-    # before the second charge read the first alone. The zero point carries
-    # the full 0.4 pC, so its partial sums reach the negative full scale.
+    # The zero point carries the full 0.4 pC, so its partial sums reach the
+    # negative full scale. The charge before the peak needs its own frame,
+    # because 0.6 pC in one frame takes node s below the driver's range.
     k = peak_sample(weights)
     return [
         (20, 0.0, None, "pedestal"),
         (20, 0.2e-12, (k, PEAK_OFFSET), "peak"),
-        (20, 0.2e-12, [(0, ZERO_OFFSET, 0.4e-12), (k, BEFORE_OFFSET)], "zero and before peak"),
+        (20, 0.4e-12, (0, ZERO_OFFSET), "zero"),
+        (20, 0.2e-12, (k, BEFORE_OFFSET), "before peak"),
     ]
 
 

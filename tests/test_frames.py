@@ -148,7 +148,7 @@ def test_pin_vectors_of_a_bench():
     clk = frames.DIGITAL_PINS.index("clk")
     rises = [time for (time, states), (_, before) in zip(rows[1:], rows) if states[clk] and not before[clk]]
     assert rises[0] == pytest.approx(frames.CLOCK_DELAY + frames.PIN_DELAY)
-    assert len(rises) == int(np.ceil((stop - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD))
+    assert len(rises) == int(np.ceil((stop - frames.CLOCK_DELAY) / frames.CLOCK_PERIOD - 1e-6))
     # 112 serial bits, one sck rise each
     sck = frames.DIGITAL_PINS.index("sck")
     assert sum(1 for (_, states), (_, before) in zip(rows[1:], rows) if states[sck] and not before[sck]) == 112
