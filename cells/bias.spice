@@ -10,7 +10,7 @@
 *   xmdiv    VDDA to top   1.20   1.08       1.32       not a sampling switch, 0.5 % of string
 *   xmdivc   VDDA to topc  1.20   1.08       1.32       not a sampling switch, 0.5 % of string
 *
-* Outputs: 10 uA at typ, 6.7 uA slow_cold, 14.9 uA fast_hot (constant gm, tracks 1/R)
+* Outputs: 10 uA at typ, 7.8 uA slow_cold, 13.4 uA fast_hot (constant gm, tracks 1/R)
 * vcmi = VDDA/4, vclamp = 3 VDDA/8, vocm = VDDA/2
 
 * enable
@@ -21,11 +21,22 @@ xmenn    enb      en       vss      vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.
 xmrail   rail     enb      vdda     vdda  sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ cuts every PMOS branch, 10 mV at 90 uA
 
 * beta multiplier
-xmp1     gate_p   gate_p   rail     vdda  sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u           $ mirror unit, Vsd,sat 0.1 V
-xmp2     gate_n   gate_p   rail     vdda  sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u           $ mirror unit
-xmn1     gate_p   gate_n   source   vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u          $ K = 4, weak inversion
+* The core is cascoded and xmn1 runs near the drain voltage of xmn2. With
+* xmn1 drain at gate_p, its barrier lowering made the current follow VDDA by
+* 5 % per 100 mV, which widened the corner spread of every block.
+xmp1     mirror_1 gate_p   rail     vdda  sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u           $ mirror unit
+xcp1     gate_p   cascode  mirror_1 vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u         $ cascode, as the outputs
+xmp2     mirror_2 gate_p   rail     vdda  sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u           $ mirror unit
+xcp2     gate_n   cascode  mirror_2 vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u         $ cascode, as the outputs
+xcn1     gate_p   ncas     drain_k  vss   sg13_lv_nmos w=16u l=0.5u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u        $ cascode, drain of xmn1 off the supply
+xmn1     drain_k  gate_n   source   vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u          $ K = 4, weak inversion
 xmn2     gate_n   gate_n   vss      vss   sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ reference diode
-xrbeta   source   vss      vss            rppd w=0.5u l=16.6u b=0                                                     $ n Ut ln(4) / R = 10 uA
+xrbeta   source   vss      vss            rppd w=0.5u l=16.05u b=0                                                     $ n Ut ln(4) / R = 10 uA
+
+* nmos cascode gate
+xmnp     ncas     gate_p   rail     vdda  sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u             $ 5 uA
+xmnd     ncas     ncas     ncas_low vss   sg13_lv_nmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u         $ density of xcn1
+xmnl     ncas_low ncas_low vss      vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u           $ 1/4 density of xmn2, xmn1 drain 70 mV below gate_n
 
 * start-up
 xmpull   kick     vss      rail     vdda  sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ weak pull-up, below 1 uA
@@ -37,6 +48,7 @@ xmoffp   gate_p   en       rail     vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.
 xmoffc   cascode  en       rail     vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ cascodes off
 xmoffn   gate_n   enb      vss      vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ sinks off
 xmoffk   kick     enb      vss      vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ start-up off
+xmoffnc  ncas     enb      vss      vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ nmos cascode off
 
 * cascode bias
 xmcb     cascode  cascode  rail     vdda  sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u           $ Vsg of mirror plus 0.15 V
