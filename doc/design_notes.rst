@@ -404,6 +404,41 @@ slow_cold: the PMOS pair collapses above VOCM + 0.075 V (131 mV off at
 outputs. The buffer is unchanged. The whole drop of its term, 1577 e to
 1214 e at fast_hot (section 5), comes from the larger signal.
 
+2.22 Supply sensitivity of the bias and the front-end speed
+-----------------------------------------------------------
+
+The injection sweeps of section 8 showed the steep set at 6.04 % of peak at
+slow_cold, and the 0.4 pC zero point of wf read 5.84 % there, both for a
+charge that the front end has only partly delivered when an instant samples
+it. A debug deck of the CSA and driver A with the top-plate load (0.2 pC over
+5 ns) delivered 0.553, 0.709 and 0.817 of the charge to the top plate 10 ns
+after its centre at slow_cold, typ and fast_hot, and 0.672, 0.805 and 0.894
+at x, so the CSA's loop carries most of the spread. Temperature alone moved
+x only to 0.807 (typ devices at -20 C), because the constant-gm bias tracks
+it. The ss devices gave 0.775, the wcs resistor and capacitor corner 0.762,
+and VDDA at 1.08 V 0.758, and with the bias cell alone kept at 1.2 V the
+last came back to 0.789. The beta multiplier followed VDDA by about 5 % per
+100 mV (9.45, 10.10 and 10.68 uA at 1.08, 1.2 and 1.32 V at typ), two thirds
+of it by drain-induced barrier lowering in xmn1, whose drain sat at gate_p,
+and one third in xmp2.
+
+The bias core is now cascoded (xcp1, xcp2 and xcn1, with xmn1's drain held
+about 70 mV below gate_n by xmnp, xmnd and xmnl), and xrbeta is 16.05 um for
+10 uA at typ. Its outputs are 7.8, 10.0 and 13.4 uA at slow_cold, typ and
+fast_hot (6.8, 10.1 and 15.0 before), and move by about 1 % from 1.08 V to
+1.32 V. In debug runs of single benches wf_steep read 2.66 %, 0.35 % and
+2.91 % at slow_cold, typ and fast_hot, function 10.75 % at slow_cold and
+iactive 1291 uA at typ.
+
+The operating point of the channel decks at slow_cold is marginal with this
+core. With xrbeta at 15.9 um, bias_start and wf_steep at slow_cold failed
+their operating point, at 16 um bias_start still failed, and at 16.05 um
+wfsum at slow_cold (seed 2, a deck that the sign-off runs at typ only)
+failed. With the former core too, bias_start at slow_cold finds its
+operating point only through ngspice's transient fallback. Initial
+conditions on the bias nodes in the harness are the next step, and a
+mismatch seed or corner that fails its operating point stays a listed miss.
+
 3 Measurements
 ==============
 
