@@ -1126,9 +1126,10 @@ OTA of section 2.20, run as two calls of the target, the sign-change sweeps
 first) gave the figures below. The errors barely moved with CF and the OTA,
 as expected of a front-end error. The worst phase of both sign-change
 sweeps at slow_cold is now 10 ns before the instant of sample 8, so the
-charge before the peak in wf and wf_steep sits there. The steep set misses
-the 5 % of its own row at slow_cold at that phase, and the row is pending
-with 6.04 %. The steep largest-code sweep at typ stopped at 4.046 us, 1 ns
+charge before the peak in wf and wf_steep sits there. The steep set missed
+the 5 % of its own row at slow_cold at that phase, and so did the 0.4 pC
+zero point of wf (5.84 %), until the bias core of section 2.22 took the
+spread of the front-end speed down. The steep largest-code sweep at typ stopped at 4.046 us, 1 ns
 after a top-plate switch closed, with "timestep too small" at node pad,
 another case of section 4.6.
 

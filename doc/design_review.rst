@@ -311,8 +311,11 @@ that now covers it.
    * - E8
      - The steep set read 4.58 % at slow_cold at the channel decks' setting.
      - minor (measured)
-     - wf_steep runs at the converged setting and now samples the worst
-       phase of its sweep, where it fails (design notes 8).
+     - wf_steep runs at the converged setting and samples the worst phase
+       of its sweep, where it read 6.04 % at slow_cold. The cause was the
+       bias core's supply sensitivity, which widened the spread of the
+       front-end speed, and the core is now cascoded (design notes 2.22):
+       2.66 % in run ci-1223b.
      - wf_steep and its own row wf_error_steep
    * - E9
      - The mismatch gain spread was half solver error (sigma 1.84 % against

@@ -49,73 +49,66 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1223a**: `.ci/run` on a clean clone of
-commit a406cdc with an empty HOME, on 2026-12-23. It ended in SIGNOFF OPEN,
-with every failing item on the pending list. The WF decks (wf, wf_steep and
-wfsum) run at reltol 5e-4, which a 2 ns injection sweep shows converged
-(design notes 4.9), and the other channel decks at reltol 2e-3 and trtol 12.
-Every figure is from the schematic with estimated wire loads; no block is
-drawn or extracted yet, although the specification asks for the extracted
-core on the rows marked (x). The limits are the specification's, and every
-unmet row is in `signoff/pending`.
+The figures below come from run **ci-1223b**: `.ci/run` on a clean clone of
+commit 92b3b60 with an empty HOME, on 2026-12-23, with no other run beside
+it. It ended in SIGNOFF OPEN, with every failing item on the pending list.
+The WF decks (wf, wf_steep and wfsum) run at reltol 5e-4 and inl at reltol
+1e-3, each at trtol 7, the settings that tighter ones confirm (design notes
+4.9), and the other channel decks at reltol 2e-3 and trtol 12. wf and
+wf_steep sample the worst injection phase that `make sweep` found. Every
+figure is from the schematic with estimated wire loads; no block is drawn or
+extracted yet, although the specification asks for the extracted core on the
+rows marked (x). The limits are the specification's, and every unmet row is
+in `signoff/pending`.
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 2.11 | | |
-| function: gain spread, both modes | 15 % | 2.11 | 11.7 | 8.98 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 0.82 | 3.88 | 1.64 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.48 | 4.24 | 1.84 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.25 to 0.69 | | |
-| inl (x) | 0.5 % of 0.4 pC | 0.134 | 0.294 | 0.126 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.134 | 0.294 | 0.126 |
-| wake: gain 2 us after enable | 1 % | 0.241 | 0.195 | 0.059 |
-| iactive: mean supply current over a frame | 1400 uA | 1296 | | |
-| ipd: analog power-down current | 2 uA | | | 1.16 |
-| ota_pm: OTA differential margin (x) | 55 deg | 66.7 | 66.4 | 66.0 |
-| ota_cm_pm: CMFB loop margin (x) | 45 deg | 71.1 | 73.2 | 70.5 |
-| csa_pm: CSA loop margin | 55 deg | 64.2 | 64.6 | 64.0 |
-| buf_pm: output buffer margin | 55 deg | 67.5 | 66.3 | 62.9 |
-| bias_start: latest of three cases | 1000 ns | 294 | 497 | 229 |
-| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 | 1319 | 1437 |
+| function_typ: gain error, both modes | 3 % | 1.77 | | |
+| function: gain spread, both modes | 15 % | 1.77 | 10.75 | 9.08 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.59 | 3.95 | 1.47 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 0.35 | 2.66 | 2.91 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.57 | | |
+| inl (x) | 0.5 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
+| wake: gain 2 us after enable | 1 % | 0.016 | 0.128 | 0.008 |
+| iactive: mean supply current over a frame | 1400 uA | 1291 | | |
+| ipd: analog power-down current | 2 uA | | | 1.21 |
+| ota_pm: OTA differential margin (x) | 55 deg | 63.7 | 63.9 | 61.9 |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 69.8 | 71.8 | 69.3 |
+| csa_pm: CSA loop margin | 55 deg | 64.2 | 64.5 | 64.3 |
+| buf_pm: output buffer margin | 55 deg | 67.3 | 69.6 | 61.0 |
+| bias_start: latest of three cases | 1000 ns | 301 | 498 | 242 |
+| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1372 | 1279 | 1451 |
 | gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.37 (pending) |
 | enc20, enc160, gain_agree | | | | model not built, pending |
 | seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | | | sequencer bench and flow not built, pending |
 
 The range crossings (`make crossings`, run cross-1222d on commit 28fe33f,
-design notes section 6) meet every row: function 11.7 % and 9.6 %, inl
-0.335 % and 0.206 %, and every loop above 64 degrees at the slow corner at
-85 C and the fast corner at -20 C.
+design notes section 6) met every row on the circuit of that time (CF of
+252 units, the first OTA and bias core); they were not rerun on this one.
 
-The noise budget of the 20 ns mode (design notes, section 5, run noise-1222b:
-`make noise` on commit d7995f3) totals 2724 e at fast_hot against the 1800 e
-aimed for, and is pending. These estimates from `.noise` put the 2000 e row
-of the specification out of reach with the reference weights. Thirty
-mismatch seeds of wfsum at typ (`make mismatch`, run mm-1222c on commit
-28fe33f, design notes section 7) read a plateau error of 0.69 % mean, 0.38 %
-sigma and 1.73 % worst, and a gain error of 1.02 % mean, 2.38 % sigma and
-4.30 % worst, at the solver setting of that time.
+NOISE_PARAGRAPH
 
-The CPU minutes of each single-threaded ngspice run of ci-1223a are listed
-below (ngspice's analysis time). The run shared the machine with other
-simulations (about nine runs on 8 cores), which inflates the CPU time of
-each run: the same sweep deck took 11.5 CPU minutes alone beside four others
-and 15.1 beside eight. The channel decks took 74.7 CPU minutes and the whole
-run about 80, its longest deck wf_steep at typ 4.81. The whole `.ci/run`
-took 22.0 minutes and 74.1 minutes of user CPU time, with four ngspice runs
-at a time.
+MISMATCH_PARAGRAPH
+
+The CPU minutes of each single-threaded ngspice run of ci-1223b are listed
+below (ngspice's analysis time). The whole run took 65.9 CPU minutes against
+the 75 aimed for, and its longest deck, wf at typ and at fast_hot, 4.32. The
+whole `.ci/run` took 17.8 minutes and 68.0 minutes of user CPU time, with
+four ngspice runs at a time on 8 cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 3.98 | 3.61 | 4.55 |
-| wake | 3.12 | 3.15 | 4.20 |
-| inl | 2.77 | 2.50 | 3.18 |
-| wf | 4.67 | 4.55 | 4.70 |
-| wf_steep | 4.81 | 4.37 | 4.80 |
-| wfsum (5 samples at typ) | 2.30 to 3.41 | | |
-| supply | 1.23 | | 1.54 |
-| stress | | | 1.13 |
-| bias_start | 0.86 | 0.88 | 0.73 |
-| ota_loop | 0.54 | 0.31 | 0.33 |
+| frame | 2.84 | 2.60 | 2.91 |
+| wake | 2.54 | 2.44 | 3.23 |
+| inl | 3.86 | 3.64 | 4.07 |
+| wf | 4.32 | 4.08 | 4.32 |
+| wf_steep | 3.05 | 2.92 | 3.18 |
+| wfsum (5 samples at typ) | 2.05 to 2.26 | | |
+| supply | 1.03 | | 1.14 |
+| stress | | | 0.73 |
+| bias_start | 0.46 | 0.49 | 0.42 |
+| ota_loop | 0.24 | 0.23 | 0.25 |
 | csa_loop, buf_loop, csa_noise | 0.1 or less | | |
 
 ## Tools
