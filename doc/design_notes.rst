@@ -891,6 +891,21 @@ setting, which the pending row gate_stress carries.
      - no operating point
      -
 
+4.10 Full-scale zero point of wf
+--------------------------------
+
+The first wf deck with a 0.4 pC zero point kept it in one frame with the
+0.2 pC charge before the peak, as the 0.2 pC zero point had been. That frame
+carried 0.6 pC, and node s fell below the input range of driver A at
+fast_hot, where wf read 14.8 % of peak (a debug run at fast_hot on commit
+a088c68) with the integrator steps after the second charge 4 % to 5 % low.
+The zero point now has its own frame, so wf holds four frames and no frame
+carries more than the 0.4 pC full scale. The zero point alone then read
+5.84 % at slow_cold on commit 677a458, because the charge 5 ns after the
+window opens is half delivered when sample 1 samples it, and the front end
+at slow_cold was slow (section 2.22). With the bias core of that section wf
+reads 3.95 % there (run ci-1223b).
+
 5 Noise budget
 ==============
 
@@ -929,9 +944,10 @@ The table below gives three runs of csa_noise and noise_blocks through
 ``signoff sim``, each at the three corners: noise-1223a on commit 1f29347
 (CF of 252 units and the first OTA, the circuit of run ci-1223a),
 noise-1223b on commit 88e2190 with the OTA of commit a406cdc put back (CF of
-194 units, section 2.19), and noise-1223c on commit 88e2190 (the OTA of
-section 2.20). The buffers are unchanged throughout
-(section 2.21). Each cell gives typ / slow_cold / fast_hot.
+194 units, section 2.19), noise-1223c on commit 88e2190 (the OTA of
+section 2.20) and noise-1223d (``make noise`` on commit 92b3b60, the bias
+core of section 2.22). The buffers are unchanged throughout (section 2.21).
+Each cell gives typ / slow_cold / fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -940,31 +956,39 @@ section 2.20). The buffers are unchanged throughout
      - noise-1223a
      - noise-1223b (CF 194)
      - noise-1223c (CF 194, OTA 1/f)
+     - noise-1223d (bias core)
    * - CSA, with its bias held
      - 1371 / 1319 / 1437
      - 1371 / 1319 / 1437
      - 1371 / 1319 / 1437
+     - 1372 / 1279 / 1451
    * - Sampling drivers and top plates
      - 866 / 866 / 876
      - 866 / 866 / 876
      - 866 / 866 / 876
+     - 866 / 863 / 877
    * - Bottom-plate kT/C of the arrays
      - 436 / 440 / 440
      - 436 / 440 / 440
      - 436 / 440 / 440
+     - 436 / 440 / 439
    * - OTA, transfers and hold together
      - 872 / 798 / 946
      - 823 / 755 / 892
      - 620 / 587 / 657
+     - 620 / 592 / 652
    * - Integrator reset on CF
      - 231 / 233 / 233
      - 203 / 205 / 205
      - 203 / 205 / 205
+     - 203 / 205 / 204
    * - Output buffers
      - 1418 / 1295 / 1577
      - 1092 / 997 / 1214
      - 1092 / 997 / 1214
+     - 1089 / 1019 / 1182
    * - Detector leakage
+     - 9 / 9 / 9
      - 9 / 9 / 9
      - 9 / 9 / 9
      - 9 / 9 / 9
@@ -972,6 +996,7 @@ section 2.20). The buffers are unchanged throughout
      - 2376 / 2248 / 2542
      - 2175 / 2071 / 2310
      - 2106 / 2016 / 2230
+     - 2106 / 2001 / 2221
 
 The earlier method (run noise-1222b) took the OTA through the signed weights
 with one half-scale spectrum and referred the back end through the nominal
@@ -980,7 +1005,7 @@ limit: in run noise-1223a it reads 1246 e at fast_hot from 1 kHz, 992 e from
 100 kHz and 946 e from 203 kHz. The CSA term moves by less than 0.1 % when it
 is cut at 203 kHz as well.
 
-The total reads 2230 e at fast_hot against the 1800 e that the budget
+The total reads 2221 e at fast_hot against the 1800 e that the budget
 allows, and it is pending with that figure. The output buffers drive the
 1 pF ADC capacitor, and the second stage and nulling resistor of a Miller
 buffer each add about kT/CL above the loop's unity-gain frequency, so their

@@ -289,7 +289,7 @@ that now covers it.
      - Current is the weakest noise lever, and the levers that cost no
        current were not taken in order.
      - serious
-     - CF and the OTA's 1/f are taken (2542 e to 2230 e at fast_hot, design
+     - CF and the OTA's 1/f are taken (2542 e to 2221 e at fast_hot, design
        notes 5). The other levers (a driver output capacitor, a pole at x in
        the 20 ns mode) are not yet addressed.
      - the noise budget, then the model

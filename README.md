@@ -87,7 +87,12 @@ The range crossings (`make crossings`, run cross-1222d on commit 28fe33f,
 design notes section 6) met every row on the circuit of that time (CF of
 252 units, the first OTA and bias core); they were not rerun on this one.
 
-NOISE_PARAGRAPH
+The noise budget of the 20 ns mode (design notes, section 5, run noise-1223d:
+`make noise` on commit 92b3b60) totals 2221 e at fast_hot, 2106 e at typ and
+2001 e at slow_cold against the 1800 e aimed for, and is pending. These are
+estimates from `.noise`, and they put the 2000 e row of the specification
+out of reach with the reference weights until the model's optimum weights
+and the CSA's unexplained white noise are taken up.
 
 MISMATCH_PARAGRAPH
 
