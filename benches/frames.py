@@ -198,9 +198,9 @@ def plan_inl(weights):
 # whole pulse reaches the arrays and every sample counts it.
 ZERO_OFFSET = 5e-9
 # Charge centre before the sampling instant of the last sample ahead of the
-# WF peak, at the worst phase of both sets' sweeps there at slow_cold, where
-# that instant sees only part of the charge (design notes 8).
-BEFORE_OFFSET = -10e-9
+# WF peak, at the worst phase of each set's sweep there (slow_cold in both),
+# where that instant sees only part of the charge (design notes 8).
+BEFORE_OFFSET = {"reference": -6e-9, "steep": -4e-9}
 
 
 def plan_wf(weights):
@@ -212,7 +212,7 @@ def plan_wf(weights):
         (20, 0.0, None, "pedestal"),
         (20, 0.2e-12, (k, PEAK_OFFSET), "peak"),
         (20, 0.4e-12, (0, ZERO_OFFSET), "zero"),
-        (20, 0.2e-12, (k, BEFORE_OFFSET), "before peak"),
+        (20, 0.2e-12, (k, BEFORE_OFFSET["reference"]), "before peak"),
     ]
 
 
@@ -223,7 +223,7 @@ def plan_wf_steep(weights):
     return [
         (20, 0.0, None, "pedestal"),
         (20, 0.2e-12, (k, PEAK_OFFSET), "peak"),
-        (20, 0.2e-12, (k, BEFORE_OFFSET), "before peak"),
+        (20, 0.2e-12, (k, BEFORE_OFFSET["steep"]), "before peak"),
     ]
 
 

@@ -439,6 +439,11 @@ operating point only through ngspice's transient fallback. Initial
 conditions on the bias nodes in the harness are the next step, and a
 mismatch seed or corner that fails its operating point stays a listed miss.
 
+Run ci-1223b on this core read wf_steep at 0.35 %, 2.66 % and 2.91 % and wf
+at 1.59 %, 3.95 % and 1.47 % at typ, slow_cold and fast_hot. At slow_cold
+reltol 5e-4 with chgtol 1e-16 read 2.64 % and 4.07 % (single runs on commit
+92b3b60).
+
 3 Measurements
 ==============
 
@@ -1097,6 +1102,11 @@ channels at three sigma, on top of the corner gain that the function row
 reads at slow_cold. The source of this spread was not separated; the two
 sampling drivers' gains are the first suspects.
 
+Run mm-1223b (commit 92b3b60, with the bias core of section 2.22) read a
+plateau error of 0.52 % mean, 0.20 % sigma and 1.11 % worst, and a gain
+error of 1.66 % mean, 0.81 % sigma and 0.61 % to 3.91 %. Every seed found
+its operating point at typ.
+
 8 Injection sweeps
 ==================
 
@@ -1157,6 +1167,35 @@ zero point of wf (5.84 %), until the bias core of section 2.22 took the
 spread of the front-end speed down. The steep largest-code sweep at typ stopped at 4.046 us, 1 ns
 after a top-plate switch closed, with "timestep too small" at node pad,
 another case of section 4.6.
+
+Run sweep-1223d (``make sweep`` on commit 92b3b60, with the bias core of
+section 2.22) is tabulated below. Every sweep now meets 5 %, the worst
+points move to 6 ns (reference) and 4 ns (steep) before the instant of
+sample 8 at slow_cold, and wf and wf_steep now sample those phases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - worst point (% of peak)
+     - its offset (ns)
+     - output alone (% of peak)
+   * - reference, sign change
+     - 0.82 / 2.12 / 1.15
+     - -2 / -6 / -10
+     - 0.53 / 0.97 / 1.00
+   * - reference, largest code
+     - 0.66 / 1.45 / 1.27
+     - -2 / -10 / -10
+     - 0.66 / 1.23 / 1.27
+   * - steep, sign change
+     - 1.71 / 3.03 / 2.91
+     - -2 / -4 / -10
+     - 1.31 / 2.61 / 2.91
+   * - steep, largest code
+     - 1.42 / SL_SC / SL_FH
+     - -2 / SL_SCO / SL_FHO
+     - 1.42 / SL_SCOUT / SL_FHOUT
 
 .. list-table::
    :header-rows: 1

@@ -321,8 +321,9 @@ that now covers it.
      - The mismatch gain spread was half solver error (sigma 1.84 % against
        0.99 % over six seeds).
      - serious (measured)
-     - make mismatch at the converged setting (design notes 7). The source
-       of the remaining spread is not yet addressed.
+     - make mismatch at the converged setting: gain sigma 0.81 % over 30
+       seeds (run mm-1223b, design notes 7). The source of the remaining
+       spread is not yet addressed.
      - make mismatch; function
    * - E10
      - ngspice's defaults are not converged for every injection time (up to

@@ -94,7 +94,12 @@ estimates from `.noise`, and they put the 2000 e row of the specification
 out of reach with the reference weights until the model's optimum weights
 and the CSA's unexplained white noise are taken up.
 
-MISMATCH_PARAGRAPH
+Thirty mismatch seeds of wfsum at typ (`make mismatch`, run mm-1223b on
+commit 92b3b60, design notes section 7) read a plateau error of 0.52 % mean,
+0.20 % sigma and 1.11 % worst, and a gain error of 1.66 % mean, 0.81 % sigma
+and 3.91 % worst. The injection sweeps (`make sweep`, run sweep-1223d on the
+same commit, design notes section 8) read at most 2.12 % of peak for the
+reference weights and 3.03 % for the steep set, both at slow_cold.
 
 The CPU minutes of each single-threaded ngspice run of ci-1223b are listed
 below (ngspice's analysis time). The whole run took 65.9 CPU minutes against
