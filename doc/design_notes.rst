@@ -1171,7 +1171,8 @@ another case of section 4.6.
 Run sweep-1223d (``make sweep`` on commit 92b3b60, with the bias core of
 section 2.22) is tabulated below. Every sweep now meets 5 %, the worst
 points move to 6 ns (reference) and 4 ns (steep) before the instant of
-sample 8 at slow_cold, and wf and wf_steep now sample those phases.
+sample 8 at slow_cold, and wf and wf_steep now sample those phases. Every
+sweep deck ran through, each in 12 to 14 CPU minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1193,9 +1194,9 @@ sample 8 at slow_cold, and wf and wf_steep now sample those phases.
      - -2 / -4 / -10
      - 1.31 / 2.61 / 2.91
    * - steep, largest code
-     - 1.42 / SL_SC / SL_FH
-     - -2 / SL_SCO / SL_FHO
-     - 1.42 / SL_SCOUT / SL_FHOUT
+     - 1.42 / 1.57 / 2.14
+     - -2 / -4 / -10
+     - 1.42 / 1.54 / 1.77
 
 .. list-table::
    :header-rows: 1
