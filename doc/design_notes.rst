@@ -196,7 +196,7 @@ OTA once caparray is extracted. The loads alone brought the margin to 58.1,
 59.2 and 55.7 degrees at typ, slow_cold and fast_hot (ota_loop). Larger CMFB
 capacitors (below) gave 62.6, 63.8 and 60.1 degrees, and recycling mirrors of
 0.2 um instead of 0.25 um raised the mirror pole to give 64.1, 64.0 and 63.2
-degrees. The output branches then carry 16.6, 44 and 97 uA. ota_loop holds
+degrees. The output branches then carry 44, 16.6 and 97 uA. ota_loop holds
 the inner nodes ``xarr.tp`` and ``xarr.g_short`` and breaks the loops at the
 ports ip, in and cmc, which the layout must label.
 
@@ -1171,8 +1171,9 @@ another case of section 4.6.
 Run sweep-1223d (``make sweep`` on commit 92b3b60, with the bias core of
 section 2.22) is tabulated below. Every sweep now meets 5 %, the worst
 points move to 6 ns (reference) and 4 ns (steep) before the instant of
-sample 8 at slow_cold, and wf and wf_steep now sample those phases. Every
-sweep deck ran through, each in 12 to 14 CPU minutes.
+sample 8 at slow_cold, and wf and wf_steep now sample those phases (run
+ci-1223c: wf_steep 1.54 %, 3.06 % and 0.52 % at typ, slow_cold and
+fast_hot). Every sweep deck ran through, each in 12 to 14 CPU minutes.
 
 .. list-table::
    :header-rows: 1

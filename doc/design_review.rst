@@ -315,7 +315,7 @@ that now covers it.
        of its sweep, where it read 6.04 % at slow_cold. The cause was the
        bias core's supply sensitivity, which widened the spread of the
        front-end speed, and the core is now cascoded (design notes 2.22):
-       2.66 % in run ci-1223b.
+       3.06 % at the new worst phase in run ci-1223c.
      - wf_steep and its own row wf_error_steep
    * - E9
      - The mismatch gain spread was half solver error (sigma 1.84 % against

@@ -49,8 +49,8 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1223b**: `.ci/run` on a clean clone of
-commit 92b3b60 with an empty HOME, on 2026-12-23, with no other run beside
+The figures below come from run **ci-1223c**: `.ci/run` on a clean clone of
+commit ac92ca7 with an empty HOME, on 2026-12-23, with no other run beside
 it. It ended in SIGNOFF OPEN, with every failing item on the pending list.
 The WF decks (wf, wf_steep and wfsum) run at reltol 5e-4 and inl at reltol
 1e-3, each at trtol 7, the settings that tighter ones confirm (design notes
@@ -66,7 +66,7 @@ in `signoff/pending`.
 | function_typ: gain error, both modes | 3 % | 1.77 | | |
 | function: gain spread, both modes | 15 % | 1.77 | 10.75 | 9.08 |
 | wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.59 | 3.95 | 1.47 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 0.35 | 2.66 | 2.91 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.54 | 3.06 | 0.52 |
 | wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.57 | | |
 | inl (x) | 0.5 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
 | inl_stretch | 0.1 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
@@ -101,24 +101,24 @@ and 3.91 % worst. The injection sweeps (`make sweep`, run sweep-1223d on the
 same commit, design notes section 8) read at most 2.12 % of peak for the
 reference weights and 3.03 % for the steep set, both at slow_cold.
 
-The CPU minutes of each single-threaded ngspice run of ci-1223b are listed
-below (ngspice's analysis time). The whole run took 65.9 CPU minutes against
-the 75 aimed for, and its longest deck, wf at typ and at fast_hot, 4.32. The
-whole `.ci/run` took 17.8 minutes and 68.0 minutes of user CPU time, with
-four ngspice runs at a time on 8 cores.
+The CPU minutes of each single-threaded ngspice run of ci-1223c are listed
+below (ngspice's analysis time). The whole run took 68.4 CPU minutes against
+the 75 aimed for, and its longest deck, inl at typ, 4.24. The whole
+`.ci/run` took 18.3 minutes and 70.5 minutes of user CPU time, with four
+ngspice runs at a time on 8 cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 2.84 | 2.60 | 2.91 |
-| wake | 2.54 | 2.44 | 3.23 |
-| inl | 3.86 | 3.64 | 4.07 |
-| wf | 4.32 | 4.08 | 4.32 |
-| wf_steep | 3.05 | 2.92 | 3.18 |
-| wfsum (5 samples at typ) | 2.05 to 2.26 | | |
-| supply | 1.03 | | 1.14 |
-| stress | | | 0.73 |
-| bias_start | 0.46 | 0.49 | 0.42 |
-| ota_loop | 0.24 | 0.23 | 0.25 |
+| frame | 2.75 | 2.86 | 3.38 |
+| wake | 2.75 | 2.37 | 3.13 |
+| inl | 4.24 | 3.83 | 4.22 |
+| wf | 4.05 | 3.84 | 4.14 |
+| wf_steep | 3.54 | 3.32 | 3.53 |
+| wfsum (5 samples at typ) | 2.12 to 2.23 | | |
+| supply | 0.91 | | 1.14 |
+| stress | | | 0.80 |
+| bias_start | 0.59 | 0.64 | 0.52 |
+| ota_loop | 0.23 | 0.24 | 0.23 |
 | csa_loop, buf_loop, csa_noise | 0.1 or less | | |
 
 ## Tools
