@@ -29,7 +29,7 @@ xcvbp   vbp   vdda  cap_cmim w=6u l=6u                                          
 
 * tail
 xmtc    rail  enb   vdda  vdda  sg13_lv_pmos w=40u l=0.13u ng=4 as=10.2p ad=10.2p ps=62u pd=62u              $ min length cut
-xmt     tail  vbp   rail  vdda  sg13_lv_pmos w=156u l=0.5u ng=52 as=27.5p ad=27.5p ps=180u pd=180u           $ 173 uA
+xmt     tail  vbp   rail  vdda  sg13_lv_pmos w=156u l=0.5u ng=52 as=27.5p ad=27.5p ps=180u pd=180u           $ 160 uA at typ
 
 * input pairs
 xm1a    f1    ip    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=11 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
@@ -44,8 +44,8 @@ xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25
 xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.5u l=0.55u ng=15 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
 
 * output branches
-xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
-xm6     on    vbcn  f2    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 50 uA, folding pole vs gain
+xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain
+xm6     on    vbcn  f2    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain
 xm9     op    vbcp  s7    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm10    on    vbcp  s8    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm7     s7    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u          $ CMFB controlled, 53 uA
