@@ -32,16 +32,16 @@ xmtc    rail  enb   vdda  vdda  sg13_lv_pmos w=40u l=0.13u ng=4 as=10.2p ad=10.2
 xmt     tail  vbp   rail  vdda  sg13_lv_pmos w=156u l=0.5u ng=52 as=27.5p ad=27.5p ps=180u pd=180u           $ 160 uA at typ
 
 * input pairs
-xm1a    f1    ip    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=11 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
+xm1a    f1    ip    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=10 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
 xm1b    d3    ip    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.6p ps=186u pd=186u            $ recycled half, 47 uA, 1/f
-xm2a    f2    in    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=11 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
+xm2a    f2    in    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=10 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
 xm2b    d4    in    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.6p ps=186u pd=186u            $ recycled half, 47 uA, 1/f
 
 * recycling mirrors, 2.5 um units, K = 1.875
 xm3b    d3    d3    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
-xm3a    f2    d3    vss   vss   sg13_lv_nmos w=37.5u l=0.55u ng=15 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
+xm3a    f2    d3    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
 xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
-xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.5u l=0.55u ng=15 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
+xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
 
 * output branches
 xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain
@@ -66,21 +66,5 @@ xmpo    vbcp  en    vdda  vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 * output load
 xcop    op    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
 xcon    on    vss   cap_cmim w=15u l=15u                                                                     $ 250 fF, code 1 margin
-
-* wire load
-* op and on carry the bottom plate of CF (Metal5, about 26 fF to substrate for
-* the 50.8 um plate by the kit's rfcmim oxide term) and about 150 um of routing
-* to CF, the CMFB, the output short and the buffers. The tail, folding and
-* mirror nodes each join devices of 40 um to 60 um of drawn length, so their
-* routes are taken as 100 um for the tail and 80 um for the others. Drop these
-* when the cell is extracted, and the plate share of cw_op, cw_on once
-* caparray is.
-cw_f1   f1    vss   20f
-cw_f2   f2    vss   20f
-cw_d3   d3    vss   20f
-cw_d4   d4    vss   20f
-cw_tail tail  vss   30f
-cw_op   op    vss   44f
-cw_on   on    vss   44f
 
 .ends ota

@@ -35,7 +35,7 @@ VIA = 0.19        # Via1 to Via4 (V1.a, Vn.a)
 
 
 def um(v):
-    return int(round(v * 1000))
+    return 5 * int(round(v * 200))             # 5 nm drawing grid
 
 
 class Block:
@@ -94,7 +94,7 @@ class Block:
         Y = lambda v: y + sg * v                                        # noqa: E731
         self.pcell("nmos" if kind == "n" else "pmos",
                    {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)}, x, y, flip)
-        x1 = x + max(width, span or 0.0, 2.1)
+        x1 = x + max(width + 0.6, span or 0.0, 3.2)
         # gate strap on poly above the fingers, contacts over each finger
         self.box("GatPoly", x + 0.34 + l / 2 - max(l / 2, 0.15), Y(wf + 0.18),
                  x + 0.34 + (ng - 1) * pitch + l / 2 + max(l / 2, 0.15), Y(wf + 0.48))
@@ -229,9 +229,89 @@ def cmfb(layout):
     return b.cell
 
 
+def ota(layout):
+    """Recycling folded-cascode OTA: NMOS mirrors, folding cascodes and bias
+    below the channel with the output caps, PMOS sources, input pairs and
+    cascodes above it. Pairs are split into halves placed mirror-symmetric."""
+    b = Block(layout, "ota")
+    nets = ["vss", "ib", "enb", "en", "nbp", "vbcn", "xcn", "vbcp", "xcp", "f1", "f2", "d3", "d4",
+            "op", "on", "s7", "s8", "cmc", "ip", "in", "tail", "rail", "vbp", "vdda"]
+    y0 = 9.0 + 1.0                                   # channel above the 9 um NMOS fingers
+    top = y0 + PITCH * len(nets) + 11.0 + 1.0        # active top of the 11 um PMOS fingers
+
+    # NMOS: bias, interdigitated recycling mirrors, folding cascodes
+    x = b.tie("p", "vss", 0.0, -1.6) + 0.6
+    for d, g, s, w, l, ng in [("enb", "en", "vss", 0.5, 0.13, 1), ("ib", "ib", "vss", 2.0, 1.0, 1),
+                              ("ib", "enb", "vss", 0.5, 0.13, 1), ("nbp", "ib", "vss", 2.0, 1.0, 1),
+                              ("vbp", "en", "nbp", 1.0, 0.13, 1), ("vbcp", "ib", "vss", 2.0, 2.0, 1),
+                              ("vbcn", "vbcn", "xcn", 2.2, 0.35, 1), ("xcn", "vbcn", "vss", 0.6, 1.0, 1),
+                              ("vbcn", "enb", "vss", 0.5, 0.13, 1)]:
+        x = b.mos("n", d, g, s, w, l, ng, x) + 0.4
+    x = b.tie("p", "vss", x, -1.6) + 0.6
+    mirror = {"3a": ("f2", "d3", 9.38), "4a": ("f1", "d4", 9.38), "3b": ("d3", "d3", 10.0), "4b": ("d4", "d4", 10.0)}
+    for k, unit in enumerate(["3a", "4a", "3b", "4b", "3a", "4a", "4a", "3a", "4b", "3b", "4a", "3a"]):
+        d, g, w = mirror[unit]
+        x = b.mos("n", d, g, "vss", w, 0.55, 4, x) + 0.4
+        if k % 4 == 3:
+            x = b.tie("p", "vss", x, -1.6) + 0.6
+    for d, g, s in [("op", "vbcn", "f1"), ("on", "vbcn", "f2"), ("on", "vbcn", "f2"), ("op", "vbcn", "f1")]:
+        x = b.mos("n", d, g, s, 9.0, 0.35, 1, x) + 0.4
+    x = b.tie("p", "vss", x, -1.6) + 1.0
+
+    # output and bias caps
+    x = b.cap("op", "vss", 15.0, x, y0 - 16.0) + 2.0
+    x = b.cap("on", "vss", 15.0, x, y0 - 16.0) + 2.0
+    b.cap("vbp", "vdda", 6.0, x, y0 - 7.0)
+
+    # PMOS in the vdda well: bias, enable, tail
+    x = b.tie("n", "vdda", 0.0, top + 1.6, flip=True) + 0.6
+    for d, g, s, w, l, ng in [("enb", "en", "vdda", 0.5, 0.13, 1), ("vbp", "vbp", "vdda", 9.0, 0.5, 3),
+                              ("vbp", "en", "vdda", 0.5, 0.13, 1), ("vbcn", "vbp", "vdda", 6.0, 0.5, 2),
+                              ("vbcp", "vbcp", "xcp", 6.0, 0.3, 1), ("xcp", "vbcp", "vdda", 1.0, 0.5, 1),
+                              ("vbcp", "en", "vdda", 0.5, 0.13, 1), ("rail", "enb", "vdda", 40.0, 0.13, 4)]:
+        x = b.mos("p", d, g, s, w, l, ng, x, top, flip=True) + 0.4
+    x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
+    for half in range(2):
+        x = b.mos("p", "tail", "vbp", "rail", 78.0, 0.5, 26, x, top, flip=True) + 0.4
+        x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
+    well = x
+    b.box("NWell", -1.5, top - 11.0 - 0.8, well + 1.5, top + 1.9)
+
+    # input pairs in their own well at the tail
+    x = well + 5.0
+    start = x
+    x = b.tie("n", "tail", x, top + 1.6, flip=True) + 0.6
+    pair = {"1a": ("f1", "ip", 55.0, 5), "2a": ("f2", "in", 55.0, 5), "1b": ("d3", "ip", 80.0, 8), "2b": ("d4", "in", 80.0, 8)}
+    for k, half in enumerate(["1b", "2b", "1a", "2a", "2a", "1a", "2b", "1b"]):
+        d, g, w, ng = pair[half]
+        x = b.mos("p", d, g, "tail", w, 0.5, ng, x, top, flip=True) + 0.4
+        if k == 3:
+            x = b.tie("n", "tail", x, top + 1.6, flip=True) + 0.6
+    x = b.tie("n", "tail", x, top + 1.6, flip=True) + 0.6
+    b.box("NWell", start - 1.5, top - 11.0 - 0.8, x + 1.5, top + 1.9)
+
+    # CMFB-controlled sources and PMOS cascodes
+    x += 5.0
+    start = x
+    x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
+    for k, (d, g, s, w, l, ng) in enumerate([("s7", "cmc", "vdda", 24.0, 0.5, 8), ("s8", "cmc", "vdda", 24.0, 0.5, 8),
+                              ("op", "vbcp", "s7", 16.0, 0.3, 2), ("on", "vbcp", "s8", 16.0, 0.3, 2),
+                              ("on", "vbcp", "s8", 16.0, 0.3, 2), ("op", "vbcp", "s7", 16.0, 0.3, 2),
+                              ("s8", "cmc", "vdda", 24.0, 0.5, 8), ("s7", "cmc", "vdda", 24.0, 0.5, 8)]):
+        x = b.mos("p", d, g, s, w, l, ng, x, top, flip=True) + 0.4
+        if k == 3:
+            x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
+    x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
+    b.box("NWell", start - 1.5, top - 11.0 - 0.8, x + 1.5, top + 1.9)
+
+    b.channel(y0, order=nets)
+    b.finish(["ip", "in", "op", "on", "cmc", "vbp", "ib", "en", "vdda", "vss"])
+    return b.cell
+
+
 def main(out):
     os.makedirs(out, exist_ok=True)
-    for draw in (cmfb,):
+    for draw in (ota, cmfb):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
