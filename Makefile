@@ -3,6 +3,8 @@
 # ============================================================================
 
 PYTHON  ?= python3
+# the kit's PCells need the klayout module of the tools' Python
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG  := signoff/shaper.toml
 CORNER  ?= typ
@@ -15,12 +17,17 @@ RTL     := rtl/sequencer.sv rtl/seq_cosim.sv
 COSIM   := $(BUILD)/rtl/seq_cosim.vvp
 STIM    := $(patsubst %,benches/stim/%.sp,frame inl wf wf_steep wfsum supply wake stress)
 
+# drawn core: GDS, Magic's extraction and its fingers joined per device
+DRAWN   := ota cmfb caparray
+GDS     := $(patsubst %,$(BUILD)/gds/%.gds,$(DRAWN))
+MERGED  := $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
+
 # range crossings: slow process at low supply and 85 C, fast process at high
 # supply and -20 C
 CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
 CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
 
-.PHONY: all setup rtl stim frame bench check test signoff mismatch sweep crossings noise clean
+.PHONY: all setup rtl layout stim frame bench check test signoff mismatch sweep crossings noise clean
 
 all: rtl
 
@@ -39,35 +46,48 @@ $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# drawn core and the netlists that the benches simulate
+layout: $(MERGED)
+
+$(GDS) &: layout/core.py
+	$(LAYOUT_PYTHON) layout/core.py $(BUILD)/gds
+
+$(MERGED) &: $(GDS) layout/merge.py $(patsubst %,cells/%.spice,$(DRAWN))
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
+	mkdir -p $(BUILD)/merged
+	for cell in $(DRAWN); do \
+	    $(PYTHON) layout/merge.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+
 # generated stimulus, committed
 stim: setup
 	$(PYTHON) benches/frames.py
 
 # one frame of the whole channel at one corner
-frame: setup rtl
+frame: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) frame --corner $(CORNER)
 
 # any bench at one corner: make bench BENCH=inl CORNER=slow_cold
-bench: setup rtl
+bench: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # 30 fixed seeds of the plateau error and the gain at typ
-mismatch: setup rtl
+mismatch: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) wfsum --corner typ --samples 30 -j $(JOBS) --out $(BUILD)/mismatch
 
 # WF over a 2 ns injection sweep around the sign change and the largest
 # weights, both weight sets, every corner
 SWEEPS := $(foreach set,reference steep,$(foreach place,sign largest,sweep_$(set)_$(place)))
 
-sweep: setup rtl
+sweep: setup rtl layout
 	$(SIGNOFF) sim benches/sweep.toml $(SWEEPS) --corner typ,slow_cold,fast_hot -j $(JOBS) --out $(BUILD)/sweep
 
 # noise budget terms of every block at each corner, estimates from .noise
-noise: setup rtl
+noise: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) csa_noise noise_blocks --corner typ,slow_cold,fast_hot --out $(BUILD)/noise
 
 # block benches at the range crossings, one run folder each
-crossings: setup rtl
+crossings: setup rtl layout
 	@status=0; for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
 	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) -j 2 --corner $$corner --at $$at \
@@ -77,7 +97,8 @@ crossings: setup rtl
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
+	$(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
 check: test signoff

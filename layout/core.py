@@ -187,14 +187,14 @@ class Block:
         Metal4; the bottom plate drops to Metal4 at its edge facing the channel."""
         self.pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x, y)
         yc = y + w / 2
-        self.box("TopMetal1", x + w - 1.0, yc - 0.82, x + w + 1.90, yc + 0.82)
-        self.box("Metal5", x + w + 0.85, yc - 0.31, x + w + 1.90, yc + 0.31)
+        self.box("TopMetal1", x + w - 1.0, yc - 0.82, x + w + 2.90, yc + 0.82)
+        self.box("Metal5", x + w + 0.85, yc - 0.31, x + w + 2.90, yc + 0.31)
         self.square("TopVia1", x + w + 1.16, yc, 0.42)
         xr = x + w + 1.0 + PITCH * 0.0
-        self.pins.append((top, xr, x + w + 1.75, yc, 0.0, "Metal5"))
+        self.pins.append((top, xr, x + w + 2.75, yc, 0.0, "Metal5"))
         yb = y + w + 0.3 if flip else y - 0.3
         self.pins.append((bot, x - 0.45, x + w + 0.45, yb, 0.0, "Metal5"))
-        return x + w + 1.90
+        return x + w + 2.90
 
 
 def cmfb(layout):
@@ -239,30 +239,6 @@ def ota(layout):
     y0 = 9.0 + 1.0                                   # channel above the 9 um NMOS fingers
     top = y0 + PITCH * len(nets) + 11.0 + 1.0        # active top of the 11 um PMOS fingers
 
-    # NMOS: bias, interdigitated recycling mirrors, folding cascodes
-    x = b.tie("p", "vss", 0.0, -1.6) + 0.6
-    for d, g, s, w, l, ng in [("enb", "en", "vss", 0.5, 0.13, 1), ("ib", "ib", "vss", 2.0, 1.0, 1),
-                              ("ib", "enb", "vss", 0.5, 0.13, 1), ("nbp", "ib", "vss", 2.0, 1.0, 1),
-                              ("vbp", "en", "nbp", 1.0, 0.13, 1), ("vbcp", "ib", "vss", 2.0, 2.0, 1),
-                              ("vbcn", "vbcn", "xcn", 2.2, 0.35, 1), ("xcn", "vbcn", "vss", 0.6, 1.0, 1),
-                              ("vbcn", "enb", "vss", 0.5, 0.13, 1)]:
-        x = b.mos("n", d, g, s, w, l, ng, x) + 0.4
-    x = b.tie("p", "vss", x, -1.6) + 0.6
-    mirror = {"3a": ("f2", "d3", 9.38), "4a": ("f1", "d4", 9.38), "3b": ("d3", "d3", 10.0), "4b": ("d4", "d4", 10.0)}
-    for k, unit in enumerate(["3a", "4a", "3b", "4b", "3a", "4a", "4a", "3a", "4b", "3b", "4a", "3a"]):
-        d, g, w = mirror[unit]
-        x = b.mos("n", d, g, "vss", w, 0.55, 4, x) + 0.4
-        if k % 4 == 3:
-            x = b.tie("p", "vss", x, -1.6) + 0.6
-    for d, g, s in [("op", "vbcn", "f1"), ("on", "vbcn", "f2"), ("on", "vbcn", "f2"), ("op", "vbcn", "f1")]:
-        x = b.mos("n", d, g, s, 9.0, 0.35, 1, x) + 0.4
-    x = b.tie("p", "vss", x, -1.6) + 1.0
-
-    # output and bias caps
-    x = b.cap("op", "vss", 15.0, x, y0 - 16.0) + 2.0
-    x = b.cap("on", "vss", 15.0, x, y0 - 16.0) + 2.0
-    b.cap("vbp", "vdda", 6.0, x, y0 - 7.0)
-
     # PMOS in the vdda well: bias, enable, tail
     x = b.tie("n", "vdda", 0.0, top + 1.6, flip=True) + 0.6
     for d, g, s, w, l, ng in [("enb", "en", "vdda", 0.5, 0.13, 1), ("vbp", "vbp", "vdda", 9.0, 0.5, 3),
@@ -279,7 +255,7 @@ def ota(layout):
 
     # input pairs in their own well at the tail
     x = well + 5.0
-    start = x
+    start = pairs = x
     x = b.tie("n", "tail", x, top + 1.6, flip=True) + 0.6
     pair = {"1a": ("f1", "ip", 55.0, 5), "2a": ("f2", "in", 55.0, 5), "1b": ("d3", "ip", 80.0, 8), "2b": ("d4", "in", 80.0, 8)}
     for k, half in enumerate(["1b", "2b", "1a", "2a", "2a", "1a", "2b", "1b"]):
@@ -303,6 +279,30 @@ def ota(layout):
             x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
     x = b.tie("n", "vdda", x, top + 1.6, flip=True) + 0.6
     b.box("NWell", start - 1.5, top - 11.0 - 0.8, x + 1.5, top + 1.9)
+
+    # NMOS: bias, then the mirrors under the input pairs, the folding cascodes
+    # under the PMOS cascodes, and the output caps
+    x = b.cap("vbp", "vdda", 6.0, 0.0, y0 - 7.0) + 1.0
+    x = b.tie("p", "vss", x, -1.6) + 0.6
+    for d, g, s, w, l, ng in [("enb", "en", "vss", 0.5, 0.13, 1), ("ib", "ib", "vss", 2.0, 1.0, 1),
+                              ("ib", "enb", "vss", 0.5, 0.13, 1), ("nbp", "ib", "vss", 2.0, 1.0, 1),
+                              ("vbp", "en", "nbp", 1.0, 0.13, 1), ("vbcp", "ib", "vss", 2.0, 2.0, 1),
+                              ("vbcn", "vbcn", "xcn", 2.2, 0.35, 1), ("xcn", "vbcn", "vss", 0.6, 1.0, 1),
+                              ("vbcn", "enb", "vss", 0.5, 0.13, 1)]:
+        x = b.mos("n", d, g, s, w, l, ng, x) + 0.4
+    x = b.tie("p", "vss", x, -1.6) + 0.6
+    x = b.tie("p", "vss", max(x, pairs - 4.0), -1.6) + 0.6
+    mirror = {"3a": ("f2", "d3", 9.38), "4a": ("f1", "d4", 9.38), "3b": ("d3", "d3", 10.0), "4b": ("d4", "d4", 10.0)}
+    for k, unit in enumerate(["3a", "4a", "3b", "4b", "3a", "4a", "4a", "3a", "4b", "3b", "4a", "3a"]):
+        d, g, w = mirror[unit]
+        x = b.mos("n", d, g, "vss", w, 0.55, 4, x) + 0.4
+        if k % 4 == 3:
+            x = b.tie("p", "vss", x, -1.6) + 0.6
+    for d, g, s in [("op", "vbcn", "f1"), ("on", "vbcn", "f2"), ("on", "vbcn", "f2"), ("op", "vbcn", "f1")]:
+        x = b.mos("n", d, g, s, 9.0, 0.35, 1, x) + 0.4
+    x = b.tie("p", "vss", x, -1.6) + 1.0
+    x = b.cap("op", "vss", 15.0, x, y0 - 16.0) + 2.0
+    b.cap("on", "vss", 15.0, x, y0 - 16.0)
 
     b.channel(y0, order=nets)
     b.finish(["ip", "in", "op", "on", "cmc", "vbp", "ib", "en", "vdda", "vss"])

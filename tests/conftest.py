@@ -2,3 +2,4 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
