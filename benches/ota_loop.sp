@@ -11,9 +11,11 @@ ota_loop: integrator OTA differential and common-mode loop margins
 *
 * Loops are broken by Middlebrook double injection at the OTA gates (DM) and
 * at cmc (CM). Inductors of 1 GH hold the operating point at DC only. The
-* step test lowers them to 10 mH, because larger values stall its first time
-* step at fast_hot. At 1 mH they ring with CF within the 30 ns run, and 10 mH
-* still adds about 0.1 % to the residual at 9 ns.
+* step test lowers them to 20 mH, because 1 GH stalls its first time step.
+* Which values stall is a matter of the netlist: on the schematic 10 mH ran
+* and larger values stalled at fast_hot, while with the extracted core 10 mH
+* stalled at typ and 20 mH ran at every corner. At 1 mH they ring with CF
+* within the 30 ns run.
 
 .include cells/ota.spice
 .include cells/cmfb.spice
@@ -242,7 +244,7 @@ alterparam vfs=0
 
 * small-step cross-check, 2 mV differential at the OTA gates, code 63
 alterparam stp=1m
-alterparam lh=10m
+alterparam lh=20m
 reset
 tran 5p 30n
 let vd = v(op)-v(on)
