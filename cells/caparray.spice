@@ -304,4 +304,60 @@ xa_n5    bn5   a5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.0
 xb_p5    bp5   b5    in    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
 xb_n5    bn5   b5    ip    vss   sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.1u pd=21.1u                   $ 0.5 um per unit of the bit, as array P
 
+* dummy units: the ring on vss, and each array's inner dummy shorted to its top plate
+xdum_0   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_1   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_2   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_3   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_4   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_5   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_6   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_7   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_8   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_9   vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_10  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_11  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_12  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_13  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_14  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_15  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_16  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_17  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_18  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_19  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_20  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_21  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_22  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_23  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_24  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_25  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_26  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_27  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_28  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_29  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_30  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_31  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_32  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_33  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_34  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_35  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_36  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_37  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_38  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_39  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_40  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_41  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_42  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_43  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_44  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_45  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_46  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_47  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_48  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_49  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_50  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_51  vss   vss   cap_cmim w=3.6u l=3.6u
+xdum_p   tp    tp    cap_cmim w=3.6u l=3.6u
+xdum_n   tn    tn    cap_cmim w=3.6u l=3.6u
+
 .ends caparray

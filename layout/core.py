@@ -45,7 +45,7 @@ class Block:
         self.ly = layout
         self.cell = layout.create_cell(name)
         self.pins = []            # (net, x0, x1, y, side) per terminal: foot anywhere on [x0, x1]
-        self.rises = []           # (x, y0, y1) Metal4 lines already drawn
+        self.rises = []           # (x, y0, y1, net) Metal4 lines already drawn
         self.labels = {}
 
     # ---- shapes -----------------------------------------------------------
@@ -139,20 +139,21 @@ class Block:
     # ---- channel ----------------------------------------------------------
     def channel(self, y0, order=None):
         """One Metal3 track per net from y0 upwards, in `order` (default: as met).
-        Every terminal rises on Metal4 to its track. Returns the top of the channel."""
+        Every terminal rises on Metal4 to its track, pins with the least room
+        first. Returns the top of the channel."""
         nets = list(order or [])
         for p in self.pins:
             if p[0] not in nets:
                 nets.append(p[0])
         track = {n: y0 + PITCH * (k + 0.5) for k, n in enumerate(nets)}
         span = {}
-        for net, xa, xb, yp, away, layer in self.pins:
+        for net, xa, xb, yp, away, layer in sorted(self.pins, key=lambda p: p[2] - p[1]):
             yt = track[net]
             lo, hi = min(yp, yt) - 0.25, max(yp, yt) + 0.25     # 0.05 um endcaps, 0.144 um2
-            x = self._free(xa, xb, lo, hi)
+            x = self._free(xa, xb, lo, hi, net)
             self.stack(x, yp, layer, "Metal4", away)
             self.box("Metal4", x - WIRE / 2, lo, x + WIRE / 2, hi)
-            self.rises.append((x, lo, hi))
+            self.rises.append((x, lo, hi, net))
             self.square("Via3", x, yt, VIA)
             a, c = span.get(net, (x, x))
             span[net] = (min(a, x), max(c, x))
@@ -162,16 +163,17 @@ class Block:
         self.pins = []
         return y0 + PITCH * len(nets), track
 
-    def _free(self, xa, xb, ya, yb):
-        """First rise position on [xa, xb], on the PITCH grid, clear of every rise."""
+    def _free(self, xa, xb, ya, yb, net):
+        """First rise position on [xa, xb], on the PITCH grid, clear of every
+        rise of another net."""
         k = int(-(-(xa - 1e-6) // PITCH))
         while k * PITCH <= xb + 1e-9:
             x = k * PITCH
-            if all(abs(x - rx) > PITCH - 1e-6 or yb + 0.21 < r0 or ya - 0.21 > r1
-                   for rx, r0, r1 in self.rises):
+            if all(abs(x - rx) > PITCH - 1e-6 or yb + 0.21 < r0 or ya - 0.21 > r1 or n == net
+                   for rx, r0, r1, n in self.rises):
                 return x
             k += 1
-        raise RuntimeError(f"{self.cell.name}: no room for a rise on [{xa:.2f}, {xb:.2f}]")
+        raise RuntimeError(f"{self.cell.name}: no room for a rise of {net} on [{xa:.2f}, {xb:.2f}]")
 
     def finish(self, ports):
         for net in ports:
@@ -181,19 +183,22 @@ class Block:
             if net not in ports:
                 self.label(net, layer, x, y)
 
-    def cap(self, top, bot, w, x, y, flip=False):
+    def cap(self, top, bot, w, x, y, flip=False, left=False, foot=None):
         """cap_cmim of w x w um with its MIM from (x, y). The top plate leaves on
-        TopMetal1 to the right, past the Metal5 plate, down to a Metal5 island and
-        Metal4; the bottom plate drops to Metal4 at its edge facing the channel."""
+        TopMetal1 to the right (or left), past the Metal5 plate, down to a Metal5
+        island and Metal4; the bottom plate drops to Metal4 at its edge facing the
+        channel, anywhere on `foot` (default: the whole edge)."""
         self.pcell("cmim", {"w": f"{w:g}u", "l": f"{w:g}u"}, x, y)
-        yc = y + w / 2
-        self.box("TopMetal1", x + w - 1.0, yc - 0.82, x + w + 1.90, yc + 0.82)
-        self.box("Metal5", x + w + 0.85, yc - 0.31, x + w + 1.90, yc + 0.31)
-        self.square("TopVia1", x + w + 1.16, yc, 0.42)
-        xr = x + w + 1.0 + PITCH * 0.0
-        self.pins.append((top, xr, x + w + 1.75, yc, 0.0, "Metal5"))
+        yc = round(y + w / 2, 2)                                        # 5 nm grid
+        side, edge = (-1.0, x) if left else (1.0, x + w)
+        self.box("TopMetal1", edge - side * 1.0, yc - 0.82, edge + side * 1.90, yc + 0.82)
+        self.box("Metal5", edge + side * 0.85, yc - 0.31, edge + side * 1.90, yc + 0.31)
+        self.square("TopVia1", edge + side * 1.16, yc, 0.42)
+        xa, xb = sorted((edge + side * 1.0, edge + side * 1.75))
+        self.pins.append((top, xa, xb, yc, 0.0, "Metal5"))
         yb = y + w + 0.3 if flip else y - 0.3
-        self.pins.append((bot, x - 0.45, x + w + 0.45, yb, 0.0, "Metal5"))
+        xa, xb = foot or (x - 0.45, x + w + 0.45)
+        self.pins.append((bot, xa, xb, yb, 0.0, "Metal5"))
         return x + w + 1.90
 
 
@@ -229,9 +234,172 @@ def cmfb(layout):
     return b.cell
 
 
+# ============================================================================
+# caparray
+# ============================================================================
+COLUMN    = 5.2                                  # unit pitch across: ten rise slots
+ROW       = 6.5                                  # unit pitch up: room under row 0 for the top drops
+LINE      = {0: 0, 1: 1, 2: 2, 3: 3, 4: 5, 5: 6}  # rise slot of each bit's line in a column
+LINK      = 8                                    # rise slot of the links between the channels
+P_COLUMNS = (0, 3, 4, 7, 8, 11, 12, 15)
+N_COLUMNS = (1, 2, 5, 6, 9, 10, 13, 14)
+
+
+def centroid_bits(columns):
+    """Bit of each grid unit of one array. The units go in pairs that are point
+    mirrors about the grid centre, nearest the centre first; bit 5 takes every
+    second pair, bit 4 every fourth and so on. Bit 0 has the nearest pair alone,
+    and the mirror unit is the inner dummy (None), so its centroid misses the
+    centre by half the pair's distance."""
+    half = sorted(((r, c) for r in range(4) for c in columns),
+                  key=lambda p: ((p[0] - 3.5) * ROW) ** 2 + ((p[1] - 7.5) * COLUMN) ** 2)
+    bits = {}
+    for rank, (r, c) in enumerate(half):
+        n = 32 - rank
+        bit = 6 - (n & -n).bit_length()
+        bits[(r, c)] = bit
+        bits[(7 - r, 15 - c)] = bit if bit else None
+    return bits
+
+
+def bootstrap(name, a, z, ctrl, w, ng):
+    """One bootstrapped switch passing a to z: NMOS, PMOS in the vdda well,
+    PMOS in the well of t, capacitors (d, g, s, w, ng; top, bottom, side)."""
+    g, t, bot, kg, on, m, y1, y2, hold = (f"{k}_{name}" for k in ("g", "t", "b", "kg", "on", "m", "y1", "y2", "hold"))
+    nmos = [(a, g, z, w, ng), (kg, on, bot, 1, 1), (bot, g, a, 2, 1), (bot, ctrl, "vss", 1, 1),
+            (bot, hold, "vss", 4, 1), (g, "vdda", m, 1, 1), (m, ctrl, bot, 1, 1), (on, ctrl, "vss", 0.5, 1),
+            (y1, on, "vss", 0.3, 1), (y2, y1, "vss", 0.5, 1), (hold, y2, "vss", 0.5, 1)]
+    pmos = [(kg, on, "vdda", 0.5, 1), (on, ctrl, "vdda", 1, 1), (y1, on, "vdda", 0.3, 1),
+            (y2, y1, "vdda", 1, 1), (hold, y2, "vdda", 1, 1)]
+    well = [(t, g, "vdda", 1, 1), (g, kg, t, 2, 1)]
+    caps = [(t, bot, 9.0), (y1, "vss", 2.5)]
+    return nmos, pmos, well, caps
+
+
+def caparray(layout):
+    """Arrays P and N interleaved in one common-centroid grid inside a dummy
+    ring, the feedback capacitors above it, the bit switches and input resets
+    below, and the four bootstrapped switches to the right."""
+    b = Block(layout, "caparray")
+    switches = [bootstrap("top_p", "out", "tp", "p1b", 10, 2), bootstrap("top_n", "ref", "tn", "p1b", 10, 2),
+                bootstrap("short", "tp", "tn", "p2b", 10, 2), bootstrap("reset", "op", "on", "rstib", 4, 1)]
+
+    # bit switches, P mirrored about the input resets onto N
+    sides = []
+    for bot, near, far in (("bp", "ip", "in"), ("bn", "in", "ip")):
+        side = []
+        for k in range(6):
+            w, ng = 0.5 * 2 ** k, max(1, 2 ** k // 4)
+            side += [(f"{bot}{k}", f"cm{k}", "vcmi", w, ng), (f"{bot}{k}", f"a{k}", near, w, ng),
+                     (f"{bot}{k}", f"b{k}", far, w, ng)]
+        sides.append(side)
+    nmos = sides[0][::-1] + [("ip", "rsti", "vcmi", 2, 1), ("in", "rsti", "vcmi", 2, 1)] + sides[1]
+    nmos += [d for sw in switches for d in sw[0]]
+    nets = {"vss", "vdda", "ip", "in", "op", "on"}
+    nets |= {n for sw in switches for group in sw for dev in group for n in dev if isinstance(n, str)}
+    nets |= {n for dev in nmos for n in dev[:3]}
+
+    # floorplan: main channel from y = 0, array channel and grid above it
+    top = PITCH * len(nets)
+    link = top + 0.75
+    y1 = top + 1.5
+    cf_w, cf_x = 50.825, 2.6
+    x0 = round((cf_x + cf_w + 1.0 - 40.8) / PITCH) * PITCH
+    ux = lambda c: x0 + c * COLUMN                                      # noqa: E731
+    uy = lambda r: y1 + PITCH * 14 + 1.6 + (r + 1) * ROW              # noqa: E731
+
+    # unit grid and ring
+    for r in range(-1, 9):
+        for c in range(-1, 17):
+            b.pcell("cmim", {"w": "3.6u", "l": "3.6u"}, ux(c), uy(r))
+
+    # bottom plates down to Metal4 lines, one per bit and column
+    links = []
+    for columns, bits, bot, plate in ((P_COLUMNS, centroid_bits(P_COLUMNS), "bp", "tp"),
+                                      (N_COLUMNS, centroid_bits(N_COLUMNS), "bn", "tn")):
+        for c in columns:
+            for bit in range(6):
+                rows = [r for r in range(8) if bits[(r, c)] == bit]
+                x = ux(c) + LINE[bit] * PITCH
+                for r in rows:
+                    b.square("Via4", x, uy(r) - 0.3, VIA)
+                if rows:
+                    b.pins.append((f"{bot}{bit}", x, x, uy(max(rows)) - 0.3, 0.0, "Metal4"))
+        links += [(net, ux(c) + LINK * PITCH) for net, c in zip([plate] + [f"{bot}{k}" for k in range(6)], columns)]
+
+        # inner dummy shorted to the top plate through a Metal5 tab below it
+        (r, c), = [p for p, bit in bits.items() if bit is None]
+        b.box("Metal5", ux(c) - 0.6, uy(r) - 1.25, ux(c) + 4.2, uy(r) - 0.6)
+        b.square("TopVia1", ux(c) + 1.8, uy(r) - 0.9, 0.42)
+
+        # top plates on TopMetal1 strips, one per column pair, dropping below row 0
+        groups = [[c] for c in columns]
+        groups = [g for g in groups if g[0] - 1 not in columns] 
+        for g in groups:
+            pair = g[0] + 1 in columns
+            x = ux(g[0]) + (9 if pair else 4) * PITCH
+            yd = uy(0) - 1.13
+            b.box("TopMetal1", ux(g[0]) + 0.54, yd - 0.63, ux(g[0] + pair) + 3.06, uy(7) + 3.06)
+            b.square("Metal5", x, yd, 0.62)
+            b.square("TopVia1", x, yd, 0.42)
+            b.pins.append((plate, x, x, yd, 0.0, "Metal5"))
+
+    # array channel, linked to the main channel by one rise per net
+    for net, x in links:
+        b.pins.append((net, x, x, link, 0.0, "Metal4"))
+    b.channel(y1)
+    for net, x in links:
+        b.pins.append((net, x, x, link, 0.0, "Metal4"))
+
+    # dummy ring: plates merged, top to bottom, on vss
+    for layer, lo, hi in (("Metal5", -0.6, 4.2), ("TopMetal1", 0.54, 3.06)):
+        b.box(layer, ux(-1) + lo, uy(-1) + lo, ux(16) + hi, uy(-1) + hi)
+        b.box(layer, ux(-1) + lo, uy(8) + lo, ux(16) + hi, uy(8) + hi)
+        b.box(layer, ux(-1) + lo, uy(-1) + lo, ux(-1) + hi, uy(8) + hi)
+        b.box(layer, ux(16) + lo, uy(-1) + lo, ux(16) + hi, uy(8) + hi)
+    for c in range(-1, 16):
+        b.square("TopVia1", ux(c) + 4.4, uy(-1) + 1.8, 0.42)
+    b.pins.append(("vss", ux(-1) - 0.45, ux(-1) + 4.0, uy(-1) - 0.3, 0.0, "Metal5"))
+
+    # feedback capacitors above the grid, mirrored, leaving on the outer sides
+    y = uy(8) + 6.2
+    b.cap("ip", "op", cf_w, cf_x, y, left=True, foot=(cf_x - 0.45, cf_x + 0.5))
+    xr = cf_x + cf_w + 2.0
+    b.cap("in", "on", cf_w, xr, y, foot=(xr + cf_w - 0.5, xr + cf_w + 0.45))
+
+    # NMOS row under the main channel, a substrate tie at least every 12 um
+    x, tap = 0.0, -99.0
+    for d, g, s, w, ng in nmos:
+        if x - tap > 12.0:
+            tap = x
+            x = b.tie("p", "vss", x, -3.1) + 0.6
+        x = b.mos("n", d, g, s, w, 0.13, ng, x, -1.0 - w / ng, span=2.6) + 0.4
+
+    # bootstrapped switches right of the feedback capacitors: PMOS row over the
+    # main channel, each switch's boost PMOS in a well of its own on t
+    x = xc = xr + cf_w + 4.0
+    for sw in switches:
+        for group, well in ((sw[2], sw[2][0][0]), (sw[1], "vdda")):
+            x = b.tie("n", well, x, top + 4.6, flip=True) + 0.6
+            left = x - 1.6 - 0.8
+            for d, g, s, w, ng in group:
+                x = b.mos("p", d, g, s, w, 0.13, ng, x, top + 1.0 + w / ng, flip=True, span=2.6) + 0.4
+            b.box("NWell", left, top + 0.69, x + 0.1, top + 4.9)
+            x += 2.0 + 0.8
+        for t, bot, w in sw[3]:
+            xc = b.cap(t, bot, w, xc, top + 6.5) + 2.0
+
+    # ties reach the channel at fixed places: vss lowest, wells and links highest
+    high = [net for net, x in links] + ["vdda"] + [sw[2][0][0] for sw in switches]
+    b.channel(0.0, order=["vss"] + sorted(nets - set(high) - {"vss"}) + high)
+    b.finish(["out", "ref", "vcmi", "ip", "in", "op", "on", "p1b", "p2b"]
+             + [f"{n}{k}" for n in ("cm", "a", "b") for k in range(6)] + ["rsti", "rstib", "vdda", "vss"])
+    return b.cell
+
+
 def main(out):
     os.makedirs(out, exist_ok=True)
-    for draw in (cmfb,):
+    for draw in (cmfb, caparray):
         layout = db.Layout()
         layout.dbu = 0.001
         cell = draw(layout)
