@@ -158,7 +158,8 @@ class Block:
             a, c = span.get(net, (x, x))
             span[net] = (min(a, x), max(c, x))
         for net, (a, c) in span.items():
-            self.box("Metal3", a - 0.25, track[net] - WIRE / 2, c + 0.25, track[net] + WIRE / 2)
+            end = 0.25 if c > a else 0.28                               # 0.144 um2 for one rise alone
+            self.box("Metal3", a - end, track[net] - WIRE / 2, c + end, track[net] + WIRE / 2)
             self.labels.setdefault(net, ("Metal3", (a + c) / 2, track[net]))
         self.pins = []
         return y0 + PITCH * len(nets), track
@@ -294,10 +295,8 @@ def caparray(layout):
                      (f"{bot}{k}", f"b{k}", far, w, ng)]
         sides.append(side)
     nmos = sides[0][::-1] + [("ip", "rsti", "vcmi", 2, 1), ("in", "rsti", "vcmi", 2, 1)] + sides[1]
-    nmos += [d for sw in switches for d in sw[0]]
-    nets = {"vss", "vdda", "ip", "in", "op", "on"}
-    nets |= {n for sw in switches for group in sw for dev in group for n in dev if isinstance(n, str)}
-    nets |= {n for dev in nmos for n in dev[:3]}
+    outer = ("vss", "vdda", "out", "ref", "tp", "tn", "op", "on", "p1b", "p2b", "rstib")
+    nets = set(outer) | {n for dev in nmos for n in dev[:3]}
 
     # floorplan: main channel from y = 0, array channel and grid above it
     top = PITCH * len(nets)
@@ -325,7 +324,7 @@ def caparray(layout):
                     b.square("Via4", x, uy(r) - 0.3, VIA)
                 if rows:
                     b.pins.append((f"{bot}{bit}", x, x, uy(max(rows)) - 0.3, 0.0, "Metal4"))
-        links += [(net, ux(c) + LINK * PITCH) for net, c in zip([plate] + [f"{bot}{k}" for k in range(6)], columns)]
+        links += [(net, ux(c) + LINK * PITCH, link) for net, c in zip([plate] + [f"{bot}{k}" for k in range(6)], columns)]
 
         # inner dummy shorted to the top plate through a Metal5 tab below it
         (r, c), = [p for p, bit in bits.items() if bit is None]
@@ -345,11 +344,51 @@ def caparray(layout):
             b.pins.append((plate, x, x, yd, 0.0, "Metal5"))
 
     # array channel, linked to the main channel by one rise per net
-    for net, x in links:
-        b.pins.append((net, x, x, link, 0.0, "Metal4"))
+    for net, x, y in links:
+        b.pins.append((net, x, x, y, 0.0, "Metal4"))
     b.channel(y1)
-    for net, x in links:
-        b.pins.append((net, x, x, link, 0.0, "Metal4"))
+
+    # bootstrapped switches in two blocks right of the feedback capacitors, each
+    # with its own channel; their outer nets drop beside them to the main channel
+    corridor = -(-(cf_x + 2 * cf_w + 5.0) // PITCH) * PITCH
+    y = top + 9.0
+    for block, pair in enumerate((switches[:2], switches[2:])):
+        inner = {n for sw in pair for group in sw for dev in group for n in dev if isinstance(n, str)}
+        ends = [n for n in outer if n in inner]
+        foot = y - 7.4
+        for k, net in enumerate(ends):
+            links.append((net, corridor + (block * 12 + k) * PITCH, foot))
+            b.pins.append((net, links[-1][1], links[-1][1], foot, 0.0, "Metal4"))
+        ch = y + PITCH * len(inner)
+
+        # NMOS below the channel, a substrate tie at least every 12 um
+        x, tap = corridor + 25 * PITCH, -99.0
+        for d, g, s, w, ng in [dev for sw in pair for dev in sw[0]]:
+            if x - tap > 12.0:
+                tap = x
+                x = b.tie("p", "vss", x, y - 3.1) + 0.6
+            x = b.mos("n", d, g, s, w, 0.13, ng, x, y - 1.0 - w / ng, span=2.6) + 0.4
+
+        # PMOS above it, each switch's boost PMOS in a well of its own on t
+        x = xc = corridor + 25 * PITCH
+        for sw in pair:
+            for group, well in ((sw[2], sw[2][0][0]), (sw[1], "vdda")):
+                x = b.tie("n", well, x, ch + 4.6, flip=True) + 0.6
+                left = x - 1.6 - 0.8
+                for d, g, s, w, ng in group:
+                    x = b.mos("p", d, g, s, w, 0.13, ng, x, ch + 1.0 + w / ng, flip=True, span=2.6) + 0.4
+                b.box("NWell", left, ch + 0.69, x + 0.1, ch + 4.9)
+                x += 2.0 + 0.8
+            for t, bot, w in sw[3]:
+                xc = b.cap(t, bot, w, xc, ch + 6.5) + 2.0
+
+        # ties reach the channel at fixed places: vss lowest, wells highest
+        high = ["vdda"] + [sw[2][0][0] for sw in pair]
+        b.channel(y, order=["vss"] + sorted(inner - set(high) - {"vss"}) + high)
+        y = ch + 16.1 + 1.0 + 7.4
+
+    for net, x, y in links:
+        b.pins.append((net, x, x, y, 0.0, "Metal4"))
 
     # dummy ring: plates merged, top to bottom, on vss
     for layer, lo, hi in (("Metal5", -0.6, 4.2), ("TopMetal1", 0.54, 3.06)):
@@ -375,22 +414,8 @@ def caparray(layout):
             x = b.tie("p", "vss", x, -3.1) + 0.6
         x = b.mos("n", d, g, s, w, 0.13, ng, x, -1.0 - w / ng, span=2.6) + 0.4
 
-    # bootstrapped switches right of the feedback capacitors: PMOS row over the
-    # main channel, each switch's boost PMOS in a well of its own on t
-    x = xc = xr + cf_w + 4.0
-    for sw in switches:
-        for group, well in ((sw[2], sw[2][0][0]), (sw[1], "vdda")):
-            x = b.tie("n", well, x, top + 4.6, flip=True) + 0.6
-            left = x - 1.6 - 0.8
-            for d, g, s, w, ng in group:
-                x = b.mos("p", d, g, s, w, 0.13, ng, x, top + 1.0 + w / ng, flip=True, span=2.6) + 0.4
-            b.box("NWell", left, top + 0.69, x + 0.1, top + 4.9)
-            x += 2.0 + 0.8
-        for t, bot, w in sw[3]:
-            xc = b.cap(t, bot, w, xc, top + 6.5) + 2.0
-
-    # ties reach the channel at fixed places: vss lowest, wells and links highest
-    high = [net for net, x in links] + ["vdda"] + [sw[2][0][0] for sw in switches]
+    # ties reach the channel at fixed places: vss lowest; links highest
+    high = list(dict.fromkeys(net for net, x, y in links if net != "vss"))
     b.channel(0.0, order=["vss"] + sorted(nets - set(high) - {"vss"}) + high)
     b.finish(["out", "ref", "vcmi", "ip", "in", "op", "on", "p1b", "p2b"]
              + [f"{n}{k}" for n in ("cm", "a", "b") for k in range(6)] + ["rsti", "rstib", "vdda", "vss"])
