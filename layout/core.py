@@ -303,9 +303,9 @@ def caparray(layout):
     link = top + 0.75
     y1 = top + 1.5
     cf_w, cf_x = 50.825, 2.6
-    x0 = round((cf_x + cf_w + 1.0 - 40.8) / PITCH) * PITCH
+    x0 = round((cf_x + cf_w + 1.0 - (15 * COLUMN + 3.6) / 2) / PITCH) * PITCH
     ux = lambda c: x0 + c * COLUMN                                      # noqa: E731
-    uy = lambda r: y1 + PITCH * 14 + 1.6 + (r + 1) * ROW              # noqa: E731
+    uy = lambda r: y1 + PITCH * 14 + 1.6 + (r + 1) * ROW              # noqa: E731  14 tracks below
 
     # unit grid and ring
     for r in range(-1, 9):
@@ -332,13 +332,13 @@ def caparray(layout):
         b.square("TopVia1", ux(c) + 1.8, uy(r) - 0.9, 0.42)
 
         # top plates on TopMetal1 strips, one per column pair, dropping below row 0
-        groups = [[c] for c in columns]
-        groups = [g for g in groups if g[0] - 1 not in columns] 
-        for g in groups:
-            pair = g[0] + 1 in columns
-            x = ux(g[0]) + (9 if pair else 4) * PITCH
+        for c in columns:
+            if c - 1 in columns:
+                continue
+            pair = c + 1 in columns
+            x = ux(c) + (9 if pair else 4) * PITCH
             yd = uy(0) - 1.13
-            b.box("TopMetal1", ux(g[0]) + 0.54, yd - 0.63, ux(g[0] + pair) + 3.06, uy(7) + 3.06)
+            b.box("TopMetal1", ux(c) + 0.54, yd - 0.63, ux(c + pair) + 3.06, uy(7) + 3.06)
             b.square("Metal5", x, yd, 0.62)
             b.square("TopVia1", x, yd, 0.42)
             b.pins.append((plate, x, x, yd, 0.0, "Metal5"))
@@ -385,7 +385,7 @@ def caparray(layout):
         # ties reach the channel at fixed places: vss lowest, wells highest
         high = ["vdda"] + [sw[2][0][0] for sw in pair]
         b.channel(y, order=["vss"] + sorted(inner - set(high) - {"vss"}) + high)
-        y = ch + 16.1 + 1.0 + 7.4
+        y = ch + 6.5 + 9.6 + 1.0 + 7.4                                  # capacitors, gap, NMOS row
 
     for net, x, y in links:
         b.pins.append((net, x, x, y, 0.0, "Metal4"))
