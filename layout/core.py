@@ -247,18 +247,19 @@ N_COLUMNS = (1, 2, 5, 6, 9, 10, 13, 14)
 
 
 def centroid_bits(columns):
-    """Bit of each grid unit of one array. The units go in pairs that are point
-    mirrors about the grid centre, nearest the centre first; bit 5 takes every
-    second pair, bit 4 every fourth and so on. Bit 0 has the nearest pair alone,
-    and the mirror unit is the inner dummy (None), so its centroid misses the
-    centre by half the pair's distance."""
-    half = sorted(((r, c) for r in range(4) for c in columns),
+    """Bit of each grid unit of one array, in pairs of units that are point
+    mirrors about the grid centre. Bit 5 takes a checkerboard; the other pairs
+    go nearest the centre first, bit 4 taking every second, bit 3 every fourth
+    and so on. Bit 0 has the nearest pair alone, and the mirror unit is the
+    inner dummy (None), so its centroid misses the centre by half their distance."""
+    half = [(r, c) for r in range(4) for c in columns]
+    bits = {(r, c): 5 for r, c in half if (r + columns.index(c)) % 2 == 0}
+    rest = sorted((p for p in half if p not in bits),
                   key=lambda p: ((p[0] - 3.5) * ROW) ** 2 + ((p[1] - 7.5) * COLUMN) ** 2)
-    bits = {}
-    for rank, (r, c) in enumerate(half):
-        n = 32 - rank
-        bit = 6 - (n & -n).bit_length()
-        bits[(r, c)] = bit
+    for rank, p in enumerate(rest):
+        n = 16 - rank
+        bits[p] = 5 - (n & -n).bit_length()
+    for (r, c), bit in list(bits.items()):
         bits[(7 - r, 15 - c)] = bit if bit else None
     return bits
 
