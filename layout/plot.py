@@ -3,6 +3,9 @@
 # plot.py    PNG of the drawn core cells
 # ============================================================================
 # Usage: $PYTHON_EXE layout/plot.py GDSDIR PNG
+#
+# The cells are placed as in the channel: caparray on top, the OTA below it
+# and the CMFB beside the OTA, 10 um apart. The outline is printed.
 import os
 import sys
 
@@ -20,18 +23,24 @@ def main(folder, target):
     view.set_config("text-visible", "false")
     layout = db.Layout()
     top = layout.create_cell("core")
-    x = 0
+    cells = {}
     for name in ("caparray", "ota", "cmfb"):
         path = os.path.join(folder, name + ".gds")
         if not os.path.exists(path):
             raise SystemExit(f"missing {path}")
         part = db.Layout()
         part.read(path)
-        cell = layout.create_cell(name)
-        cell.copy_tree(part.top_cell())
-        box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + 10000
+        cells[name] = layout.create_cell(name)
+        cells[name].copy_tree(part.top_cell())
+    gap = 10000
+    ota = cells["ota"].bbox()
+    places = {"ota": (0, 0), "cmfb": (ota.width() + gap, 0), "caparray": (0, ota.height() + gap)}
+    for name, (x, y) in places.items():
+        box = cells[name].bbox()
+        top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(x - box.left, y - box.bottom)))
+    outline = top.bbox()
+    print(f"core outline {outline.width() / 1000:.1f} um x {outline.height() / 1000:.1f} um"
+          f" = {outline.width() * outline.height() / 1e6:.0f} um2")
     index = view.create_layout(True)
     view.cellview(index).layout().assign(layout)
     view.cellview(index).cell = view.cellview(index).layout().top_cell()
@@ -40,7 +49,7 @@ def main(folder, target):
         node.visible = (node.source_layer, node.source_datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 1600, 700)
+    view.save_image(target, 1200, int(1200 * outline.height() / outline.width()))
 
 
 if __name__ == "__main__":
