@@ -27,7 +27,7 @@ MERGED  := $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
 CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
 
-.PHONY: all setup rtl layout stim frame bench check test signoff mismatch sweep crossings noise clean
+.PHONY: all setup rtl layout gds stim frame bench check test signoff mismatch sweep crossings noise clean
 
 all: rtl
 
@@ -48,6 +48,8 @@ $(COSIM): $(RTL)
 
 # drawn core and the netlists that the benches simulate
 layout: $(MERGED)
+
+gds: $(GDS)
 
 $(GDS) &: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $(BUILD)/gds

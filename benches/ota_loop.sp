@@ -87,9 +87,10 @@ ltop   htop xarr.tp {lh}
 eboost hboost 0 value={(v(out) + v(vclamp))/2 + v(vdda)*5/6}
 lboost hboost xarr.g_short {lh}
 
-* The full-scale operating points at fast_hot need a first guess at the
-* held output levels, or gmin and source stepping both fail.
-.nodeset v(op)={vdd/2 + vfs/2} v(on)={vdd/2 - vfs/2}
+* The full-scale operating points need a first guess at the held levels with
+* the extracted core, or gmin and source stepping both fail (at fast_hot with
+* the outputs alone, at slow_cold with the outputs but not the gates).
+.nodeset v(op)={vdd/2 + vfs/2} v(on)={vdd/2 - vfs/2} v(fp)={vdd/4} v(fn)={vdd/4}
 
 * ----------------------------------------------------------------------------
 * probes
