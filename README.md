@@ -124,7 +124,8 @@ ngspice runs at a time on 8 cores.
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus co-simulation library,
-Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest, the IHP SG13G2
+Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest, a Python with
+KLayout's `klayout` module (`$PYTHON_EXE`) for the layout, the IHP SG13G2
 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which runs every
 bench at its corners and judges each figure against the specification's
 limits. Its last line is the verdict: only `SIGNOFF PASS` is signed off.
@@ -139,7 +140,10 @@ Two commands do all the set-up on a fresh machine of this kind:
 `make frame` prints the frame bench's figures: the gain error in each mode,
 the pedestals and the full-scale output. It takes about 3 CPU minutes.
 
-`make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
+`make layout` draws the core (`layout/core.py` writes `build/gds`), extracts
+it with Magic through `signoff extract` and joins the extracted fingers of
+each device (`layout/merge.py`, into `build/merged`), which every bench then
+simulates. `make bench BENCH=inl CORNER=slow_cold` runs one bench at one corner.
 `make stim` rewrites the generated stimulus and pin vectors in `benches/stim/` from
 `weights/reference.txt` and `weights/steep.txt`. `make noise` runs the noise
 budget benches at three corners, `make sweep` the WF injection sweeps of
@@ -154,6 +158,7 @@ and `make crossings` the block benches at the range crossings.
 | `rtl/` | sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, the shared harness, the frame schedule and the measurements |
 | `weights/` | reference weights |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | the drawing script of the core, the finger merge of its extraction and its plot |
+| `signoff/` | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, and planted faults |
-| `doc/` | design review, design notes |
+| `doc/` | design review, design notes, the core's layout plot |
