@@ -27,7 +27,7 @@ MERGED  := $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
 CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
 
-.PHONY: all setup rtl layout gds stim frame bench check test signoff mismatch sweep crossings noise clean
+.PHONY: all setup rtl layout gds plot stim frame bench check test signoff mismatch sweep crossings noise clean
 
 all: rtl
 
@@ -50,6 +50,10 @@ $(COSIM): $(RTL)
 layout: $(MERGED)
 
 gds: $(GDS)
+
+# layout plot of the core, committed as doc/core_layout.png
+plot: $(GDS)
+	$(LAYOUT_PYTHON) layout/plot.py $(BUILD)/gds doc/core_layout.png
 
 $(GDS) &: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py $(BUILD)/gds
