@@ -1222,3 +1222,89 @@ fast_hot). Every sweep deck ran through, each in 12 to 14 CPU minutes.
      - stopped / 2.48 / 3.50
      - - / -6 / -10
      - - / 1.73 / 2.65
+
+9 Drawn core
+============
+
+``layout/core.py`` draws the OTA, the CMFB and the capacitor arrays with the
+kit's PCells. Each device gets a poly strap with contacts, its even
+diffusion stripes joined on Metal1 and its odd stripes on Metal2, and every
+terminal rises on Metal4 to one Metal3 track of its net in a channel between
+an NMOS row and a flipped PMOS row. The arrays share one grid of 8 x 16
+units in columns P N N P, whose units are assigned to bits in point-mirror
+pairs about the centre, inside a ring of 52 dummy units tied to vss. Bit 0
+has one unit, and its mirror is an inner dummy shorted to the top plate, so
+its centroid misses the centre by half a unit pitch in array P and by half a
+row and 1.5 columns in array N. The OTA's input pairs are split into halves
+in the order 1b 2b 1a 2a 2a 1a 2b 1b, its recycling mirrors into quarters in
+the order 3a 4a 3b 4b 3a 4a 4a 3a 4b 3b 4a 3a, and its cascodes and
+CMFB-driven sources into mirror-symmetric halves.
+
+9.1 Finger counts for the common centroid
+-----------------------------------------
+
+The direct input halves had 11 fingers and the mirror outputs 15, which no
+mirror-symmetric split holds. They now have 10 fingers of 11 um and 16 of
+2.345 um. The mirror output width is 37.52 um rather than 37.5 um, because
+a quarter of 9.375 um puts the finger width off the 5 nm drawing grid
+(off-grid errors on every layer of the first OTA layout).
+
+9.2 Rules of the kit's full deck
+--------------------------------
+
+The first CMFB layout met rules that the kit's minimal deck does not hold.
+A contact 0.16 um wide on the poly strap of a 0.13 um finger stood outside
+the poly (Cnt.g), so the strap is now 0.30 um wide around each contact.
+Square via pads of 0.26 um broke the endcap enclosure (M2.c1, V2.c1, V3.c1)
+and the minimum area of 0.144 um2 (M2.d, M3.d), so the Metal2 and Metal3 pads
+are now 0.29 um x 0.50 um, stretched away from the neighbouring bar, and the
+Metal4 rises run 0.25 um past their vias. The via pads of the source and
+gate bars came within 0.175 um of the diffusion stripes (M1.b), so both bars
+moved 0.03 um further out. The first channel overlapped the PMOS row, which
+shorted vocm, vbp, cmf1b and cmf2b to vdda in LVS. The rows are now placed
+from the number of tracks.
+
+9.3 Buried layer slivers at the well ends
+-----------------------------------------
+
+The DRC deck generates a buried layer from every NWell shrunk by 1.5 um and
+grown by 0.5 um, and joins it with the ntap's own nBuLay. Where a well ended
+close to its last tie, the two edges nearly met and left a step narrower
+than 1 um (NBL.a at each end tie of the OTA's wells). Every NWell of the OTA
+now reaches 1.5 um past its end ties, and the wells stand 2 um apart, more
+than the 1.8 um that wells on different nets need.
+
+9.4 Tie distance
+----------------
+
+The tail source (52 fingers) and the input pairs had ties at their ends
+only, so parts of their P+ diffusion were more than 20 um from a well tie
+(LU.a). The tail is now drawn in two halves with a tie between them, and the
+input and cascode groups have a tie at their centres. Moving the mirrors
+under the input pairs left bias devices more than 20 um from a substrate
+tie (LU.b), which an extra tie fixed.
+
+9.5 Extracted fingers
+---------------------
+
+Magic writes one MOS per finger, so the extracted OTA held 222 devices
+against 35 in the schematic, and ota_loop at typ took 31.8 s of analysis
+against 14.6 s. ``layout/merge.py`` joins the fingers that share gate, bulk,
+length and diffusion nets into one device with the summed width, ng, areas
+and perimeters, and the benches simulate that netlist (the ``extracted``
+key), which keeps every capacitor of Magic's extraction. Once that key is
+set, ``signoff extract`` on ``core.toml`` returns the merged netlist, so
+Magic's own is taken from ``layout/extract.toml``, which names the layouts
+alone.
+
+9.6 OTA loop bench on the extracted core
+----------------------------------------
+
+With the extracted OTA and CMFB the step test of ota_loop stopped at its
+first time step at typ ("timestep too small" at the CM probe) with hold
+inductors of 10 mH, and ran at every corner with 20 mH. With the extracted
+arrays too, the operating points held at full scale failed at fast_hot
+(gmin and source stepping both failed) and, with a first guess on the
+outputs only, at slow_cold. A nodeset on the held outputs and the OTA gates
+lets every corner converge. These are solver failures at the bench's held
+levels, and the loop margins measured before and after the nodeset agree.
