@@ -425,10 +425,22 @@ def caparray(layout):
             b.square("TopVia1", x, yd, 0.42)
             b.pins.append((plate, x, x, yd, 0.0, "Metal5"))
 
-    # array channel, linked to the main channel by one rise per net
+    # Metal5 shields on vss between the rows keep the top-plate strips off the
+    # bottom-plate lines below them, whose coupling adds to a bit's weight
+    tabs = [(r, c) for bits in (centroid_bits(P_COLUMNS), centroid_bits(N_COLUMNS))
+            for (r, c), bit in bits.items() if bit is None]
+    for r in range(8):
+        cut = sorted(ux(c) for row, c in tabs if row == r + 1)
+        holes = [(cut[0] - 0.81, cut[-1] + 4.41)] if cut else []
+        edges = [ux(-1) + 4.2] + [e for hole in holes for e in hole] + [ux(16) - 0.6]
+        for x_low, x_high in zip(edges[::2], edges[1::2]):
+            b.box("Metal5", x_low, uy(r) + 4.41, x_high, uy(r + 1) - 0.81)
+
+    # array channel, linked to the main channel by one rise per net; a spare
+    # track keeps the top plates apart from the bottom-plate tracks
     for net, x, y in links:
         b.pins.append((net, x, x, y, 0.0, "Metal4"))
-    b.channel(y1)
+    b.channel(y1, order=[f"{bot}{k}" for bot in ("bp", "bn") for k in range(6)] + ["spare", "tp", "tn"])
 
     # bootstrapped switches in two blocks right of the feedback capacitors, each
     # with its own channel; their outer nets drop beside them to the main channel
@@ -498,7 +510,9 @@ def caparray(layout):
 
     # ties reach the channel at fixed places: vss lowest; links highest
     high = list(dict.fromkeys(net for net, x, y in links if net != "vss"))
-    b.channel(0.0, order=["vss"] + sorted(nets - set(high) - {"vss"}) + high)
+    # the OTA inputs sit between static tracks, off the switch controls
+    quiet = ["vss", "ip", "in", "vcmi"]
+    b.channel(0.0, order=quiet + sorted(nets - set(high) - set(quiet)) + high)
     b.finish(["out", "ref", "vcmi", "ip", "in", "op", "on", "p1b", "p2b"]
              + [f"{n}{k}" for n in ("cm", "a", "b") for k in range(6)] + ["rsti", "rstib", "vdda", "vss"])
     return b.cell
