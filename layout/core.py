@@ -510,9 +510,13 @@ def caparray(layout):
 
     # ties reach the channel at fixed places: vss lowest; links highest
     high = list(dict.fromkeys(net for net, x, y in links if net != "vss"))
-    # the OTA inputs sit between static tracks, off the switch controls
-    quiet = ["vss", "ip", "in", "vcmi"]
-    b.channel(0.0, order=quiet + sorted(nets - set(high) - set(quiet)) + high)
+    # The OTA inputs and the bottom plates sit between static tracks, off the
+    # switch controls, and a spare track keeps the top plates off them: any
+    # coupling to a bottom plate adds to its bit's weight.
+    bits = [f"{bot}{k}" for bot in ("bp", "bn") for k in range(6)]
+    quiet = ["vss", "ip", "in", "vcmi"] + bits + ["vdda"]
+    rest = [n for n in high if n not in quiet]
+    b.channel(0.0, order=quiet + sorted(nets - set(high) - set(quiet)) + ["spare"] + rest)
     b.finish(["out", "ref", "vcmi", "ip", "in", "op", "on", "p1b", "p2b"]
              + [f"{n}{k}" for n in ("cm", "a", "b") for k in range(6)] + ["rsti", "rstib", "vdda", "vss"])
     return b.cell
