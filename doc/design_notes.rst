@@ -1308,3 +1308,25 @@ arrays too, the operating points held at full scale failed at fast_hot
 outputs only, at slow_cold. A nodeset on the held outputs and the OTA gates
 lets every corner converge. These are solver failures at the bench's held
 levels, and the loop margins measured before and after the nodeset agree.
+
+9.7 Coupling onto the bottom plates and the OTA inputs
+------------------------------------------------------
+
+The first extracted run of the whole channel (all three cells extracted,
+commit 1a3e1f4 with the first caparray) read a WF error of 5.41 % of peak at
+slow_cold against 3.95 % on the schematic. Magic's netlist showed why. Any
+capacitance from a bit's bottom-plate net to its array's top plate acts as
+part of that bit, and the first layout gave bit 0 of array P 14.8 fF (three
+quarters of a unit) and bit 0 of array N 18.7 fF, against about 0.7 fF per
+unit for bit 5. The main channel ordered its tracks by name, so the top
+plates lay next to the bit-0 tracks over 200 um, and the control line cm5
+lay next to the OTA input in (24.4 fF, with no partner on ip). The top-plate
+strips on TopMetal1 also crossed the bottom-plate lines in every gap between
+unit rows.
+
+Metal5 strips on vss now fill the gaps between the unit rows, the OTA inputs
+and the bit tracks lie between static tracks (vss, vcmi, vdda) in the main
+channel, and a spare track separates the top plates from them there and in
+the array channel. Bottom-plate coupling to the own top plate is now 0.5 to
+0.9 fF per unit for bits 1 to 5 and 2.1 fF and 0.6 fF for bit 0 of P and N,
+and cm5 no longer couples to in.
