@@ -1312,9 +1312,9 @@ levels, and the loop margins measured before and after the nodeset agree.
 9.7 Coupling onto the bottom plates and the OTA inputs
 ------------------------------------------------------
 
-The first extracted run of the whole channel (all three cells extracted,
-commit 1a3e1f4 with the first caparray) read a WF error of 5.41 % of peak at
-slow_cold against 3.95 % on the schematic. Magic's netlist showed why. Any
+The first run of the whole channel with all three cells extracted (run
+ext-1223a, ``signoff run`` of shaper.toml on commit 694b2f6) read a WF error
+of 5.41 % of peak at slow_cold against 3.95 % on the schematic. Magic's netlist showed why. Any
 capacitance from a bit's bottom-plate net to its array's top plate acts as
 part of that bit, and the first layout gave bit 0 of array P 14.8 fF (three
 quarters of a unit) and bit 0 of array N 18.7 fF, against about 0.7 fF per
