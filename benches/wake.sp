@@ -5,9 +5,10 @@ wake bench: frame begun 2 us after enable, pad at VDDA
 .include benches/harness.sp
 .include benches/stim/wake.sp
 
-* The woken frame is held to 1 % of the settled one, and trtol 12 moved that
-* figure at typ by more than a tenth of its limit, so this deck keeps trtol 7.
-.options reltol=2e-3 xtrtol=7
+* The woken frame is held to 1 % of the settled one. With the extracted core
+* reltol 2e-3 read 1.01 % at typ against 0.065 % at 5e-4, and 1e-3 reads
+* 0.038 %, so this deck runs at 1e-3 and trtol 7.
+.options reltol=1e-3 xtrtol=7
 
 .tran 1n {tstop}
 .save v(outp) v(outn) v(valid)
