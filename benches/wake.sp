@@ -6,7 +6,7 @@ wake bench: frame begun 2 us after enable, pad at VDDA
 .include benches/stim/wake.sp
 
 * The woken frame is held to 1 % of the settled one. With the extracted core
-* reltol 2e-3 read 1.01 % at typ against 0.065 % at 5e-4, and 1e-3 reads
+* reltol 2e-3 read 1.01 % at typ, where 5e-4 reads 0.015 % and 1e-3 reads
 * 0.038 %, so this deck runs at 1e-3 and trtol 7.
 .options reltol=1e-3 xtrtol=7
 
