@@ -1330,3 +1330,16 @@ channel, and a spare track separates the top plates from them there and in
 the array channel. Bottom-plate coupling to the own top plate is now 0.5 to
 0.9 fF per unit for bits 1 to 5 and 2.1 fF and 0.6 fF for bit 0 of P and N,
 and cm5 no longer couples to in.
+
+9.8 Operating point and solver with the extracted core
+------------------------------------------------------
+
+In run ext-1223a the inl deck at slow_cold found no operating point (gmin,
+source and transient stepping all failed, with "timestep too small" at node
+pad), and the wake deck read 1.01 % at typ, over its 1 % limit, at reltol
+2e-3. The harness now puts a 1 Tohm shunt on every node (``rshunt``), with
+which inl at slow_cold converges and reads 0.131 %, as it did with only the
+OTA and CMFB extracted (0.132 %). The shunt draws picoamperes and moves a
+node held on 0.2 pF by microvolts over a frame. The wake figure at typ was
+solver error: 0.015 % at reltol 5e-4 and 0.038 % at 1e-3, both with the
+shunt, so the wake deck now runs at 1e-3.
