@@ -50,8 +50,3 @@ xch pad clk rstn speed start sck sdi sload en outp outn valid vdda vddd 0 channe
 * Each deck sets reltol and trtol (as xtrtol) itself: the WF decks need a
 * tighter setting than the others (design notes 4.3, 4.7 and 4.9).
 .options method=gear
-* With the extracted core the operating point at slow_cold failed in gmin,
-* source and transient stepping (inl). A 1 Tohm shunt on every node lets it
-* converge; it draws picoamperes and moves a held node by microvolts over a
-* frame.
-.options rshunt=1e12
