@@ -1337,9 +1337,12 @@ and cm5 no longer couples to in.
 In run ext-1223a the inl deck at slow_cold found no operating point (gmin,
 source and transient stepping all failed, with "timestep too small" at node
 pad), and the wake deck read 1.01 % at typ, over its 1 % limit, at reltol
-2e-3. The harness now puts a 1 Tohm shunt on every node (``rshunt``), with
-which inl at slow_cold converges and reads 0.131 %, as it did with only the
-OTA and CMFB extracted (0.132 %). The shunt draws picoamperes and moves a
-node held on 0.2 pF by microvolts over a frame. The wake figure at typ was
-solver error: 0.015 % at reltol 5e-4 and 0.038 % at 1e-3, both with the
-shunt, so the wake deck now runs at 1e-3.
+2e-3. A 1 Tohm shunt on every node (``rshunt``) let inl converge on that
+layout, but in run ci-1223f, on the layout of section 9.7, it cost wf and
+wf_steep their operating points at slow_cold. Without the shunt, on that
+layout, the first 0.2 ns of every channel deck (frame, wf, wf_steep, wfsum,
+inl, wake, supply and stress) found its operating point at every corner, so
+the harness has no shunt. The operating point at slow_cold stays fragile,
+and a change of the core's wiring can break it again. The wake figure at typ
+was solver error: with the shunt it read 0.015 % at reltol 5e-4 and
+0.038 % at 1e-3, so the wake deck now runs at 1e-3.
