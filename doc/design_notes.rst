@@ -1346,3 +1346,86 @@ the harness has no shunt. The operating point at slow_cold stays fragile,
 and a change of the core's wiring can break it again. The wake figure at typ
 was solver error: with the shunt it read 0.015 % at reltol 5e-4 and
 0.038 % at 1e-3, so the wake deck now runs at 1e-3.
+
+9.9 Figures before and after extraction
+---------------------------------------
+
+The rows below compare run ci-1223c (schematic with estimated wire loads)
+with run ci-1223g (OTA, CMFB and arrays extracted, capacitance only, the
+other blocks as schematics), each at typ / slow_cold / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - schematic, ci-1223c
+     - extracted, ci-1223g
+   * - function_typ: gain error, both modes (3 %)
+     - 1.77
+     - 0.81
+   * - function: gain spread, both modes (15 %)
+     - 1.77 / 10.75 / 9.08
+     - 0.81 / 12.89 / 12.08
+   * - wf_error: WF error over injection time, reference weights (x) (5 % of peak)
+     - 1.59 / 3.95 / 1.47
+     - 2.80 / 4.74 / 1.02
+   * - wf_error_steep: WF error, steep weights (own row) (5 % of peak)
+     - 1.54 / 3.06 / 0.52
+     - 1.96 / 3.14 / 1.03
+   * - inl (x) (0.5 % of 0.4 pC)
+     - 0.126 / 0.117 / 0.197
+     - 0.129 / 0.053 / 0.168
+   * - inl_stretch (0.1 % of 0.4 pC)
+     - 0.126 / 0.117 / 0.197 (missed)
+     - 0.129 / 0.053 / 0.168 (missed)
+   * - wake: gain 2 us after enable (1 %)
+     - 0.016 / 0.128 / 0.008
+     - 0.041 / 0.175 / 0.024
+   * - ota_pm: OTA differential margin (x) (55 deg)
+     - 63.7 / 63.9 / 61.9
+     - 64.70 / 64.37 / 63.16
+   * - ota_cm_pm: CMFB loop margin (x) (45 deg)
+     - 69.8 / 71.8 / 69.3
+     - 73.95 / 75.79 / 73.84
+   * - csa_pm: CSA loop margin (55 deg)
+     - 64.2 / 64.5 / 64.3
+     - 64.20 / 64.54 / 64.34
+   * - buf_pm: output buffer margin (55 deg)
+     - 67.3 / 69.6 / 61.0
+     - 67.28 / 69.56 / 61.03
+   * - bias_start: latest of three cases (1000 ns)
+     - 301 / 498 / 242
+     - 300 / 497 / 242
+   * - csa_enc20: CSA alone, estimate from .noise (own row) (1500 e)
+     - 1372 / 1279 / 1451
+     - 1372 / 1279 / 1451
+   * - wf_error_mismatch: 5 seeds at typ (x) (5 % of peak)
+     - 0.23 to 0.57
+     - 0.54 to 0.95
+   * - iactive: mean supply current over a frame (1400 uA)
+     - 1291
+     - 1312
+   * - ipd: analog power-down current (fast_hot) (2 uA)
+     - 1.21
+     - 1.67
+   * - gate_stress: boosted switch pairs, fast_hot (own row) (1.32 V)
+     - 1.37 (pending)
+     - 1.43 (pending)
+
+Three figures moved by more than a tenth of their limit. The gain spread
+(function) moved from -10.75 % to -12.89 % at slow_cold and from 9.08 % to
+12.08 % at fast_hot. With only the arrays extracted (OTA and CMFB as
+schematics without wire loads) frame read -13.39 % and 12.19 %, and with
+only the OTA and CMFB extracted it read -11.31 % at slow_cold, so the
+arrays carry most of the move. Removing every capacitor on the top-plate
+nets tp and tn from the extracted array moved slow_cold only from -12.96 %
+to -12.69 %, so the top plates are not the source. A copy without the
+bottom-plate capacitors was refused by signoff (it held under half of
+Magic's capacitance), so the share of the bottom-plate nets bp0 to bp5 and
+bn0 to bn5 (259 fF on bp5 alone) and of the OTA inputs ip and in (about
+120 fF each, against 45 fF in the schematic's switch junctions) is not yet
+separated. The WF error at slow_cold moved from 3.95 % to 4.74 % (3.63 %
+with only the OTA and CMFB extracted), again from the arrays. The stress on the
+bootstrapped switches rose from 1.37 V to 1.43 V at fast_hot and stays
+pending. These attribution runs are design runs named attr and attr2, made
+beside other simulations, and they are not part of CI.

@@ -49,39 +49,43 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1223c**: `.ci/run` on a clean clone of
-commit ac92ca7 with an empty HOME, on 2026-12-23, with no other run beside
-it. It ended in SIGNOFF OPEN, with every failing item on the pending list.
-The WF decks (wf, wf_steep and wfsum) run at reltol 5e-4 and inl at reltol
-1e-3, each at trtol 7, the settings that tighter ones confirm (design notes
-4.9), and the other channel decks at reltol 2e-3 and trtol 12. wf and
-wf_steep sample the worst injection phase that `make sweep` found. Every
-figure is from the schematic with estimated wire loads; no block is drawn or
-extracted yet, although the specification asks for the extracted core on the
-rows marked (x). The limits are the specification's, and every unmet row is
-in `signoff/pending`.
+The extracted figures below come from run **ci-1223g**: `.ci/run` on a clean
+clone of commit 9629425 with an empty HOME, on 2026-12-23. It ended in
+SIGNOFF PASS for `core` and SIGNOFF OPEN for `shaper`, with every failing
+item on the pending list. In it the OTA, the CMFB and both capacitor arrays
+are simulated as extracted by Magic (capacitance only, fingers joined per
+device), and every other block as its schematic. The schematic figures come
+from run ci-1223c on commit ac92ca7, with estimated wire loads in the OTA.
+The WF decks (wf, wf_steep and wfsum) run at reltol 5e-4, inl and wake at
+reltol 1e-3, each at trtol 7, the settings that tighter ones confirm (design
+notes 4.9 and 9.8), and the other channel decks at reltol 2e-3 and trtol
+12. Rows marked (x) are the specification's rows on the extracted core. The
+limits are the specification's, and every unmet row is in `signoff/pending`.
 
-| Row | Limit | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 1.77 | | |
-| function: gain spread, both modes | 15 % | 1.77 | 10.75 | 9.08 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.59 | 3.95 | 1.47 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.54 | 3.06 | 0.52 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.57 | | |
-| inl (x) | 0.5 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.126 | 0.117 | 0.197 |
-| wake: gain 2 us after enable | 1 % | 0.016 | 0.128 | 0.008 |
-| iactive: mean supply current over a frame | 1400 uA | 1291 | | |
-| ipd: analog power-down current | 2 uA | | | 1.21 |
-| ota_pm: OTA differential margin (x) | 55 deg | 63.7 | 63.9 | 61.9 |
-| ota_cm_pm: CMFB loop margin (x) | 45 deg | 69.8 | 71.8 | 69.3 |
-| csa_pm: CSA loop margin | 55 deg | 64.2 | 64.5 | 64.3 |
-| buf_pm: output buffer margin | 55 deg | 67.3 | 69.6 | 61.0 |
-| bias_start: latest of three cases | 1000 ns | 301 | 498 | 242 |
-| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1372 | 1279 | 1451 |
-| gate_stress: boosted switch pairs (own row) | 1.32 V | | | 1.37 (pending) |
-| enc20, enc160, gain_agree | | | | model not built, pending |
-| seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | | | sequencer bench and flow not built, pending |
+| Row | Limit | schematic, ci-1223c (typ / slow_cold / fast_hot) | extracted core, ci-1223g (typ / slow_cold / fast_hot) |
+|---|---|---|---|
+| function_typ: gain error, both modes | 3 % | 1.77 | 0.81 |
+| function: gain spread, both modes | 15 % | 1.77 / 10.75 / 9.08 | 0.81 / 12.89 / 12.08 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.59 / 3.95 / 1.47 | 2.80 / 4.74 / 1.02 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.54 / 3.06 / 0.52 | 1.96 / 3.14 / 1.03 |
+| inl (x) | 0.5 % of 0.4 pC | 0.126 / 0.117 / 0.197 | 0.129 / 0.053 / 0.168 |
+| inl_stretch | 0.1 % of 0.4 pC | 0.126 / 0.117 / 0.197 (missed) | 0.129 / 0.053 / 0.168 (missed) |
+| wake: gain 2 us after enable | 1 % | 0.016 / 0.128 / 0.008 | 0.041 / 0.175 / 0.024 |
+| ota_pm: OTA differential margin (x) | 55 deg | 63.7 / 63.9 / 61.9 | 64.70 / 64.37 / 63.16 |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 69.8 / 71.8 / 69.3 | 73.95 / 75.79 / 73.84 |
+| csa_pm: CSA loop margin | 55 deg | 64.2 / 64.5 / 64.3 | 64.20 / 64.54 / 64.34 |
+| buf_pm: output buffer margin | 55 deg | 67.3 / 69.6 / 61.0 | 67.28 / 69.56 / 61.03 |
+| bias_start: latest of three cases | 1000 ns | 301 / 498 / 242 | 300 / 497 / 242 |
+| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1372 / 1279 / 1451 | 1372 / 1279 / 1451 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.57 | 0.54 to 0.95 |
+| iactive: mean supply current over a frame | 1400 uA | 1291 | 1312 |
+| ipd: analog power-down current (fast_hot) | 2 uA | 1.21 | 1.67 |
+| gate_stress: boosted switch pairs, fast_hot (own row) | 1.32 V | 1.37 (pending) | 1.43 (pending) |
+| enc20, enc160, gain_agree | | model not built, pending | model not built, pending |
+| seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | sequencer bench and flow not built, pending | pending |
+
+Extraction moved the gain spread and the WF error at slow_cold by more than a
+tenth of their limits (design notes 9.9).
 
 The range crossings (`make crossings`, run cross-1222d on commit 28fe33f,
 design notes section 6) met every row on the circuit of that time (CF of
@@ -101,25 +105,47 @@ and 3.91 % worst. The injection sweeps (`make sweep`, run sweep-1223d on the
 same commit, design notes section 8) read at most 2.12 % of peak for the
 reference weights and 3.03 % for the steep set, both at slow_cold.
 
-The CPU minutes of each single-threaded ngspice run of ci-1223c are listed
-below (ngspice's analysis time). The whole run took 68.4 CPU minutes against
-the 75 aimed for, and its longest deck, inl at typ, 4.24. The whole
-`.ci/run` took 18.3 minutes and 70.5 minutes of user CPU time, with four
-ngspice runs at a time on 8 cores.
+The CPU minutes of each single-threaded ngspice run of ci-1223g are listed
+below (ngspice's analysis time). The whole run took 75.4 CPU minutes against
+the 75 aimed for, and its longest deck, wf at typ, 4.65. For its first three
+minutes four design simulations ran beside it, which inflates the CPU time
+of the decks that ran then. The whole `.ci/run` took 20.9 minutes and 78.5
+minutes of user CPU time, with four ngspice runs at a time on 8 cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 2.75 | 2.86 | 3.38 |
-| wake | 2.75 | 2.37 | 3.13 |
-| inl | 4.24 | 3.83 | 4.22 |
-| wf | 4.05 | 3.84 | 4.14 |
-| wf_steep | 3.54 | 3.32 | 3.53 |
-| wfsum (5 samples at typ) | 2.12 to 2.23 | | |
-| supply | 0.91 | | 1.14 |
-| stress | | | 0.80 |
-| bias_start | 0.59 | 0.64 | 0.52 |
-| ota_loop | 0.23 | 0.24 | 0.23 |
+| frame | 3.09 | 2.91 | 3.19 |
+| wake | 3.82 | 3.70 | 4.31 |
+| inl | 4.29 | 3.89 | 4.32 |
+| wf | 4.65 | 4.26 | 4.35 |
+| wf_steep | 3.64 | 3.32 | 3.39 |
+| wfsum (5 samples at typ) | 2.30 to 2.46 | | |
+| supply | 1.15 | | 1.24 |
+| stress | | | 0.71 |
+| bias_start | 0.49 | 0.53 | 0.45 |
+| ota_loop (shaper and core each) | 0.28, 0.26 | 0.25, 0.26 | 0.25, 0.26 |
 | csa_loop, buf_loop, csa_noise | 0.1 or less | | |
+
+## Layout
+
+The core (filter OTA, CMFB and both capacitor arrays) is drawn by
+`layout/core.py` and passes the kit's DRC and LVS in `signoff/core.toml`,
+which also judges the OTA's loop margin on the extracted core (core_ota_pm,
+SIGNOFF PASS in run ci-1223g). The arrays share one common-centroid grid of
+8 x 16 units inside a ring of 52 dummies, with the two feedback capacitors
+mirrored above it. The areas below are signoff's figures of each cell, and
+the outline is that of the three cells placed as in the plot, 10 um apart
+(`make plot`, which writes `doc/core_layout.png` with `layout/plot.py`).
+
+| Cell | Area (um2) |
+|---|---|
+| caparray | 32980 |
+| ota | 9161 |
+| cmfb | 1867 |
+| sum | 44008 |
+| placed core outline, 283.4 um x 206.6 um | 58545 |
+
+![Drawn core: caparray above, OTA and CMFB below](doc/core_layout.png)
 
 ## Tools
 
