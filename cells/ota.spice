@@ -37,11 +37,12 @@ xm1b    d3    ip    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.
 xm2a    f2    in    tail  tail  sg13_lv_pmos w=110u l=0.5u ng=10 as=20.4p ad=20.4p ps=124u pd=124u            $ direct half, 33 uA, gm/Id 21, 1/f
 xm2b    d4    in    tail  tail  sg13_lv_pmos w=160u l=0.5u ng=16 as=30.6p ad=30.6p ps=186u pd=186u            $ recycled half, 47 uA, 1/f
 
-* recycling mirrors, 2.5 um units, K = 1.875
+* recycling mirrors, K = 1.876: diodes of 2.5 um fingers, outputs of 16
+* fingers of 2.345 um, an even count for the interdigitated layout
 xm3b    d3    d3    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
-xm3a    f2    d3    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
+xm3a    f2    d3    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ width of 15 units, 79 uA
 xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25p ps=28.4u pd=28.4u           $ 8 units, 1/f vs mirror pole
-xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ 15 units, 79 uA
+xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ width of 15 units, 79 uA
 
 * output branches
 xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain

@@ -110,7 +110,10 @@ below (ngspice's analysis time). The whole run took 75.4 CPU minutes against
 the 75 aimed for, and its longest deck, wf at typ, 4.65. For its first three
 minutes four design simulations ran beside it, which inflates the CPU time
 of the decks that ran then. The whole `.ci/run` took 20.9 minutes and 78.5
-minutes of user CPU time, with four ngspice runs at a time on 8 cores.
+minutes of user CPU time, with four ngspice runs at a time on 8 cores. Run
+ci-1223h, the same on commit aaddced with nothing beside it, took 83.3 CPU
+minutes (longest deck wf at fast_hot, 4.95), so the 75 minutes are missed
+and stand in `signoff/pending` as cpu_time.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
