@@ -21,8 +21,8 @@ xcsa  pad x s en vss en vss vss en vclamp ib_csa en vdda vss csa
 xsda  vclamp out ib_sda en vdda vss sdrv
 xsdb  vclamp ref ib_sdb en vdda vss sdrv
 xota  vcmi vcmi op on vbp vbp ib_ota en vdda vss ota
-xbfp  vocm outp ib_bfp en vdda vss outbuf
-xbfn  vocm outn ib_bfn en vdda vss outbuf
+xbfp  vocm outp outp ib_bfp en vdda vss outbuf
+xbfn  vocm outn outn ib_bfn en vdda vss outbuf
 * The pad carries no detector here. With 20 pF from a pad at VDDA, the CSA's
 * pull-down at enable disturbs its own reference node for 1.2 us at
 * slow_cold; that is the CSA waking, which the wake bench judges.

@@ -22,12 +22,13 @@ xload6   ib6 ib6 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 * buffer under test with the ADC sampling capacitor
 vin      inp      step     dc {vmid} ac 1
 vstep    step     0        pulse(0 10m 50n 0.2n 0.2n 200n 400n)
-xbuf     inp out ib_buf en vdda 0 outbuf
+xbuf     inp out out ib_buf en vdda 0 outbuf
 xload    out      0        cap_cmim w=25.7u l=25.7u
 
-* The feedback wire sits inside outbuf, so no probe can be put in series with it.
-* The loop gain is taken from the closed-loop response, T = H/(1 - H), which holds
-* for a unity-gain follower whose inverting input is the output node itself.
+* fb is tied to out, and the loop gain is taken from the closed-loop response,
+* T = H/(1 - H), which holds for a unity-gain follower driven from an ideal
+* source. Driven from the OTA, a second path through the source impedance
+* enters the loop; buf_ota_loop breaks the loop at fb for that case.
 
 .control
 set num_threads=1

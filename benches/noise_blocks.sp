@@ -52,8 +52,8 @@ cw_ref  ref    0      20f
 * Output buffers with the ADC sampling capacitors
 * ----------------------------------------------------------------------------
 vin     inb    0      dc {vdd/2} ac 1
-xbfp    inb    outb   ib_bfp en vdda 0 outbuf
-xbfn    inb    outc   ib_bfn en vdda 0 outbuf
+xbfp    inb    outb   outb   ib_bfp en vdda 0 outbuf
+xbfn    inb    outc   outc   ib_bfn en vdda 0 outbuf
 xcadp   outb   0      cap_cmim w=25.8u l=25.8u
 xcadn   outc   0      cap_cmim w=25.8u l=25.8u
 

@@ -46,8 +46,8 @@ xota   gp gn op on gcm vbp ib_ota en vdda 0 ota
 xcmfb  op on vocm vbp cmx low vddd vddd low vdda 0 cmfb
 xarr   out vclamp vcmi fp fn op on vddd low
 +      cm0 cm1 cm2 cm3 cm4 cm5 a0 a1 a2 a3 a4 a5 low low low low low low low vddd vdda 0 caparray
-xbufp  op bufp ib_bfp en vdda 0 outbuf
-xbufn  on bufn ib_bfn en vdda 0 outbuf
+xbufp  op bufp bufp ib_bfp en vdda 0 outbuf
+xbufn  on bufn bufn ib_bfn en vdda 0 outbuf
 cadcp  bufp 0 1p
 cadcn  bufn 0 1p
 vlow   low 0 0

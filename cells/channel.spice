@@ -45,8 +45,8 @@ xcore out ref vcmi vocm op on p1 p1b p1e p1eb p2 p2b cm0 cm1 cm2 cm3 cm4 cm5
 * A positive weight puts the charge of a positive input onto the ip side of
 * the integrator, so on rises: OUTP follows on, and a positive charge at a
 * positive WF gives a positive OUTP - OUTN.
-xbfp on outp ib_bfp en vdda vss outbuf
-xbfn op outn ib_bfn en vdda vss outbuf
+xbfp on outp outp ib_bfp en vdda vss outbuf
+xbfn op outn outn ib_bfn en vdda vss outbuf
 
 * wire load
 cw_out    out    vss 20f

@@ -1,8 +1,10 @@
 * ============================================================================
 * outbuf.spice    unity-gain output buffer, rail-to-rail input
 * ============================================================================
+* fb is the inverting input, the gates of xmn1 and xmp1. The parent ties it to
+* out, so a loop bench can break the loop there.
 
-.subckt outbuf inp out ib en vdda vss
+.subckt outbuf inp fb out ib en vdda vss
 
 * enable
 xmenp       enb      en       vdda     vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ min length
@@ -24,7 +26,7 @@ xcfilt      bias_f   rail                    cap_cmim w=25.7u l=25.7u           
 
 * NMOS input pair, folded by PMOS mirrors
 xmtn        tail_n   ib       vss      vss   sg13_lv_nmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u        $ 20 uA tail
-xmn1        fold_a   out      tail_n   vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u       $ weak inversion, low Vgs
+xmn1        fold_a   fb       tail_n   vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u       $ weak inversion, low Vgs
 xmn2        fold_b   inp      tail_n   vss   sg13_lv_nmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u       $ weak inversion, low Vgs
 xmfa        fold_a   fold_a   rail     vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u       $ fold diode, keeps fold_a high at 1.08 V
 xmfb        fold_b   fold_b   rail     vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u       $ fold diode
@@ -33,7 +35,7 @@ xmfb2       sum_a    fold_b   rail     vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.
 
 * PMOS input pair, cascoded into the summing mirror
 xmtp        tail_p   bias_f   rail     vdda  sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u       $ 20 uA tail
-xmp1        sum_a    out      tail_p   vdda  sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u        $ weak inversion, low Vsg
+xmp1        sum_a    fb       tail_p   vdda  sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u        $ weak inversion, low Vsg
 xmp2        sum_b    inp      tail_p   vdda  sg13_lv_pmos w=40u l=1u ng=4 as=10.2p ad=6.8p ps=62.04u pd=41.36u        $ weak inversion, low Vsg
 xmca        mirror_n vss      sum_a    vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u       $ gate at ground, matches xmcb
 xmcb        stage1   vss      sum_b    vdda  sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u       $ self-biased, source one Vsg up
