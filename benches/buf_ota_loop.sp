@@ -24,7 +24,11 @@ buf_ota_loop: output buffer loop margin, driven by the OTA in the hold
 * follow their outputs shifted by VCMI - VOCM and by vfs, the CMFB node takes
 * the level that the refresh would leave on it, and the boosted gates of the
 * top-plate switches take the level that phase 1 leaves (boost capacitor four
-* times the gate node).
+* times the gate node). The held input difference is bounded to +-20 mV
+* (tanh, unit slope at the solution) and every hold to the supplies: with
+* unbounded holds the operating point fell at slow_cold into states with the
+* OTA gates below ground and the bias collapsed, or with op = on, depending
+* on the netlist and solver options.
 *
 * A run takes about 16 CPU seconds (five levels, three analyses each).
 
@@ -76,11 +80,11 @@ iprb   0     fbp   dc 0 ac {bi}
 * ----------------------------------------------------------------------------
 * DC-only paths
 * ----------------------------------------------------------------------------
-eholdp hp 0 value={v(op) + v(vcmi) - v(vocm) - vfs/2}
-eholdn hn 0 value={v(on) + v(vcmi) - v(vocm) + vfs/2}
+eholdp hp 0 value={min(max(v(vcmi) + (v(op) + v(on))/2 - v(vocm) + 0.01*tanh((v(op) - v(on) - vfs)/0.02), 0), vdd)}
+eholdn hn 0 value={min(max(v(vcmi) + (v(op) + v(on))/2 - v(vocm) - 0.01*tanh((v(op) - v(on) - vfs)/0.02), 0), vdd)}
 lholdp hp ip {lh}
 lholdn hn in {lh}
-ehold  hc 0 value={v(vbp) + (v(op) + v(on))/2 - v(vocm)}
+ehold  hc 0 value={min(max(v(vbp) + (v(op) + v(on))/2 - v(vocm), 0), vdd)}
 lhold  hc cmc {lh}
 egtp   hgtp 0 value={v(out) + v(vdda)*4/5}
 lgtp   hgtp xarr.g_top_p {lh}
