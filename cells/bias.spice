@@ -11,7 +11,7 @@
 *   xmdivc   VDDA to topc  1.20   1.08       1.32       not a sampling switch, 0.5 % of string
 *
 * Outputs: 10 uA at typ, 7.8 uA slow_cold, 13.4 uA fast_hot (constant gm, tracks 1/R)
-* vcmi = VDDA/4, vclamp = 3 VDDA/8, vocm = VDDA/2
+* vcmi = VDDA/4, vclamp = 7 VDDA/16, vocm = VDDA/2
 
 * enable
 xmenp    enb      en       vdda     vdda  sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ min length, off when enabled
@@ -82,13 +82,16 @@ xrdiv8   d4       vss      vss            rppd w=0.5u l=17u b=0                 
 * clamp level divider
 * vclamp has a string of its own: the array bottom plates kick vcmi by tens
 * of mV, and a shared string carried that into ref during the window.
+* The tap sits at 7 VDDA/16, because s falls by up to 0.28 V at full scale and
+* driver A loses gain below 0.2 V. 3 VDDA/8 cost 0.4 % of INL at 1.08 V.
 xmdivc   topc     enb      vdda     vdda  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ Ron 0.5 % of string
 xrdivc1  topc     c1       vss            rppd w=0.5u l=25u b=0                                                       $ 1/8 of string, 12 uA
 xrdivc2  c1       c2       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 xrdivc3  c2       c3       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 xrdivc4  c3       c4       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
-xrdivc5  c4       vclamp   vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
-xrdivc6  vclamp   c6       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
+xrdivc5  c4       vclamp   vss            rppd w=0.5u l=12.5u b=0                                                      $ 1/16 of string
+xrdivc5b vclamp   c5       vss            rppd w=0.5u l=12.5u b=0                                                      $ 1/16 of string
+xrdivc6  c5       c6       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 xrdivc7  c6       c7       vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 xrdivc8  c7       vss      vss            rppd w=0.5u l=25u b=0                                                        $ 1/8 of string
 

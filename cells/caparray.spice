@@ -4,18 +4,18 @@
 * Unit capacitor Cu is cap_cmim 3.6 um x 3.6 um: 1.5 fF/um2 x 12.96 um2 plus
 * 0.04 fF/um x 14.4 um = 20.016 fF at the typical corner. Every bit is built
 * from identical units in parallel, so the bit ratios hold exactly, perimeter
-* term included, at every corner. Each CF is one cap_cmim of 50.825 um x
-* 50.825 um = 3882.90 fF at the typical corner. Nominal ratios (typical):
-*   Cu / CF        = 20.016 / 3882.90    = 5.15491e-3   (1 / 193.990)
-*   63 Cu / CF     = 1261.008 / 3882.90  = 0.324759
+* term included, at every corner. Each CF is one cap_cmim of 54.13 um x
+* 54.13 um = 4403.75 fF at the typical corner. Nominal ratios (typical):
+*   Cu / CF        = 20.016 / 4403.75    = 4.54522e-3   (1 / 220.011)
+*   63 Cu / CF     = 1261.008 / 4403.75  = 0.286349
 * The perimeter term does not scale with the corner, so the ratio moves by
 * -0.24 % at the wcs corner and +0.27 % at the bcs corner.
 *
 * Switch table (levels at slow_cold / typ / fast_hot, Ron*C at slow_cold)
 *   switch        control      passes                 levels (V)           Ron*C at slow_cold
-*   top_p         p1   boost   tp to out              0.20-0.45 all        110 ohm x 1.39 pF = 0.15 ns
-*   top_n         p1   boost   tn to ref              0.41/0.45/0.50       110 ohm x 1.39 pF = 0.15 ns
-*   short         p2   boost   tp to tn               0.30-0.50 all        110 ohm x 0.69 pF = 0.08 ns
+*   top_p         p1   boost   tp to out              0.24-0.58 all        110 ohm x 1.39 pF = 0.15 ns
+*   top_n         p1   boost   tn to ref              0.47/0.53/0.58       110 ohm x 1.39 pF = 0.15 ns
+*   short         p2   boost   tp to tn               0.35-0.58 all        110 ohm x 0.69 pF = 0.08 ns
 *   cm_k (x2)     cm_k NMOS    bottom plates to vcmi  0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
 *   a_k, b_k      a_k, b_k     bottom plates to ip/in 0.27/0.30/0.33       5.8 kohm x 22 fF = 0.13 ns per unit
 *   reset_in      rsti NMOS    ip, in to vcmi         0.27/0.30/0.33       1.1 kohm x 4.3 pF = 4.8 ns
@@ -127,8 +127,8 @@ xri_p    ip    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68
 xri_n    in    rsti  vcmi  vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          $ CF reset
 
 * feedback capacitors
-xcf_p    ip    op    cap_cmim w=50.825u l=50.825u                                                        $ 194 Cu
-xcf_n    in    on    cap_cmim w=50.825u l=50.825u                                                        $ 194 Cu
+xcf_p    ip    op    cap_cmim w=54.13u l=54.13u                                                          $ 220 Cu, 0.57 V full scale at ff, 1.08 V
+xcf_n    in    on    cap_cmim w=54.13u l=54.13u                                                          $ 220 Cu, 0.57 V full scale at ff, 1.08 V
 
 * bit 0
 xup0_0   tp    bp0   cap_cmim w=3.6u l=3.6u                                                                            $ unit Cu, 3.6 um square

@@ -5,7 +5,7 @@
 * Switch table (levels at typ / slow_cold / fast_hot, bias cell currents)
 *   switch  device         gate            passes                      Ron*C at slow_cold
 *   xrs     nmos 2u/0.13   x + 0.9 VDDA    in = x 0.83 / 0.65 / 1.02 V  680 ohm * 1.76 pF = 1.2 ns
-*   xcl     nmos 10u/0.13  clamp (VDDD)    vclamp 0.45 / 0.40 / 0.49 V  550 ohm * 6.6 pF  = 3.6 ns
+*   xcl     nmos 20u/0.13  clamp (VDDD)    vclamp 0.53 / 0.47 / 0.58 V  680 ohm * 6.6 pF  = 4.5 ns
 *   xsbnd   pmos 20u/0.13  spdb (VDDD)     band plate at VDDA           90 ohm * 6 pF     = 0.5 ns
 *   xsbrs   pmos 2u/0.13   rstb (VDDD)     band plate at VDDA           not a signal switch
 *   xh*     tg 0.5u/0.13   rst / rstb      ib 0.30, vbp 0.73, vbpc 0.55, not signal switches, they
@@ -141,7 +141,7 @@ xby3n   bhold by2   vss   vss   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * Coupling, clamp and band limit
 * ----------------------------------------------------------------------------
 xcc     s     x     cap_cmim w=89.4u  l=89.4u                                                      $ 12 pF, 0.6 % loss into node s and its driver
-xcl     s     clamp vclamp vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=2.5p  ad=2.5p  ps=15.4u pd=15.4u   $ Ron*Cc 3.6 ns at slow_cold, little load on s
+xcl     s     clamp vclamp vss  sg13_lv_nmos w=20u  l=0.13u ng=4 as=5p    ad=5p    ps=30.8u pd=30.8u   $ Ron*Cc 4.5 ns at slow_cold with vclamp at 0.47 V
 
 * The band plate sits at VDDA whenever spd or rst is high, so the capacitor
 * holds VDDA - x at every frame start in both modes and a SPEED change moves

@@ -45,8 +45,8 @@ xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25
 xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ width of 15 units, 79 uA
 
 * output branches
-xm5     op    vbcn  f1    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain
-xm6     on    vbcn  f2    vss   sg13_lv_nmos w=18u l=0.35u ng=2 as=6.12p ad=6.12p ps=37.4u pd=37.4u          $ 45 uA at typ, folding pole vs gain
+xm5     op    vbcn  f1    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, op down to 0.27 V at 1.08 V
+xm6     on    vbcn  f2    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, on down to 0.27 V at 1.08 V
 xm9     op    vbcp  s7    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm10    on    vbcp  s8    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm7     s7    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u          $ CMFB controlled, 53 uA
@@ -55,7 +55,7 @@ xm8     s8    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18
 * NMOS cascode bias
 xmcs    vbcn  vbp   vdda  vdda  sg13_lv_pmos w=6u l=0.5u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u            $ 7 uA
 xmcr    vbcn  vbcn  xcn   vss   sg13_lv_nmos w=2.2u l=0.35u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u       $ cascode replica
-xmcl    xcn   vbcn  vss   vss   sg13_lv_nmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u          $ folding node near 0.2 V
+xmcl    xcn   vbcn  vss   vss   sg13_lv_nmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=2.88u pd=2.88u          $ folding node near 0.18 V
 xmcno   vbcn  enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ off in power-down
 
 * PMOS cascode bias

@@ -352,14 +352,15 @@ cause. A buffered vcmi of 10 uA to 20 uA is the fix and was not finished.
 
 With CF of 252 units the integrator swung 0.44 V differential at full scale,
 while the OTA output stays linear to 0.25 V from each rail, which leaves
-0.29 V on each side at 1.08 V. CF is now 194 units (one cap_cmim of 50.825 um
-square, 3882.9 fF at typ), so the back end sees 1.30 times the signal and
+0.29 V on each side at 1.08 V. CF went to 194 units (one cap_cmim of 50.825 um
+square, 3882.9 fF at typ), so the back end saw 1.30 times the signal and
 the noise of the buffers, the OTA hold and the CF reset falls by as much in
-electrons. The frame deck at slow_cold reads a full scale of 0.515 V
+electrons. The frame deck at slow_cold read a full scale of 0.515 V
 differential, and the zero point of wf now carries the full 0.4 pC at the
 start of the window, whose partial sums reach the negative full scale. With
 the larger swing the channel decks' solver setting no longer served inl
-(section 4.9).
+(section 4.9). The swing was checked at slow_cold alone, and 194 units proved
+too few at 1.08 V and 85 C (section 2.23).
 
 2.20 OTA input 1/f noise
 ------------------------
@@ -443,6 +444,127 @@ Run ci-1223b on this core read wf_steep at 0.35 %, 2.66 % and 2.91 % and wf
 at 1.59 %, 3.95 % and 1.47 % at typ, slow_cold and fast_hot. At slow_cold
 reltol 5e-4 with chgtol 1e-16 read 2.64 % and 4.07 % (single runs on commit
 92b3b60).
+
+2.23 Linearity at 1.08 V and 85 C
+---------------------------------
+
+The inl deck read 1.00 % at the fast corner at 1.08 V and 85 C (ff, bcs
+passives) and 0.59 % at the typical corner there (runs inl0-1224a and
+inl0-1224b on the extracted core of commit d51b299), against 0.5 %. These
+crossings had never been run with CF of 194 units. A debug copy of the deck
+with x, s, out, ref, op and on saved split the loss into three parts.
+
+* Driver A. The CSA gain is highest at ff with bcs MIM, so s fell by 275 mV
+  from its clamp level of 0.405 V (3 VDDA/8) to 0.132 V at 0.4 pC. Below
+  about 0.2 V driver A loses gain, and its output step was 0.978 of the s
+  step at 0.1 pC and 0.961 at 0.4 pC. Every partial sum of the 0.4 pC frame
+  was about 2 % short from the first transfer on, long before the
+  integrator swung far.
+* The integrator. The OTA's loop gain (ota_loop's deck, code 63, held
+  levels) at ff, 1.08 V and 85 C fell from 45.4 dB at rest to 33.0 dB with
+  op and on 0.5 V apart and to 28.0 dB at 0.6 V, because the folding
+  cascodes (xm5, xm6) and the PMOS cascodes leave saturation. The full scale
+  there was 0.63 V differential.
+* The output buffers added about 0.15 % at the typical corner.
+
+Attempts, each a single debug run of the inl deck at ff and tt, 1.08 V,
+85 C, on edited copies of the extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff (%)
+     - tt (%)
+   * - none (runs inl0-1224a and inl0-1224b)
+     - 1.00
+     - 0.59
+   * - CF of 252 units
+     - 0.71
+     - 0.31
+   * - CF of 230 units
+     - 0.74
+     -
+   * - vclamp at 7 VDDA/16
+     - 0.57
+     - 0.43
+   * - vclamp at 7 VDDA/16, wider folding cascodes, lower cascode bias
+     - 0.48
+     - 0.39
+   * - the same with CF of 220 units
+     - 0.28
+     - 0.19
+
+CF alone does not reach the row at an acceptable noise cost, because the
+driver's floor stays. The clamp level is now 7 VDDA/16 (0.47 V at 1.08 V),
+which keeps s above 0.19 V at full scale. A DC sweep of driver A as a
+follower with 1.3 pF showed its error flat up to 0.65 V at ss, 1.08 V and
+-20 C, so the higher level costs the input pair no headroom. The folding
+cascodes are twice as wide (36 um) and the cascode bias device xmcl twice as
+wide (1.2 um), which puts the folding node near 0.18 V and raises the loop
+gain with op and on 0.5 V apart from 33.0 dB to 37.6 dB at ff, 1.08 V and
+85 C. ota_pm reads 65.4, 65.1 and 63.8 degrees on the edited netlist. CF is
+220 units (one cap_cmim of 54.13 um square, 4403.7 fF at typ), so the full
+scale at ff, 1.08 V and 85 C is 0.57 V differential. The back end's noise
+in electrons rises by the ratio of CF, 1.13 times. The drawn core reads
+0.235 % at ff and 0.192 % at tt, 1.08 V and 85 C (runs inl1-1224a and
+inl1-1224b), and the own row inl_low_supply_hot judges both crossings in
+every sign-off run.
+
+The higher clamp level cost WF error at slow_cold. A whole sign-off run of
+the channel on this core (full-1224a) read wf at 5.09 % there, against 4.74 %
+in run ci-1223g, from the 0.4 pC zero point. Copies of its slow_cold run with
+one change undone read 4.60 % with the clamp level at 3 VDDA/8, 4.97 % with
+the former cascodes and 5.46 % with CF of 194 units. At 0.47 V the clamp
+switch xcl has 1.35 kohm at slow_cold against 540 ohm at 0.405 V, because its
+source rides higher on the bulk. xcl is now twice as wide (680 ohm), which
+reads 4.76 %; three and four times the width read 4.76 % and 4.77 %. The
+remaining 0.16 points come from driver A, whose tail current falls by 3.5 %
+at the higher input level. A clamp level of 13 VDDA/32 read 0.38 % of INL at
+ff, 1.08 V and 85 C, and its copy of the wf run at slow_cold failed its
+operating point, so 7 VDDA/16 was kept.
+
+With the wider cascodes the full-scale operating points of ota_loop at
+slow_cold failed gmin and source stepping, and the transient fallback landed
+on the wrong level. The deck now also guesses the folding and source nodes.
+
+2.24 Output buffer margin with the OTA as its source
+---------------------------------------------------
+
+buf_loop drives the buffer from an ideal source and takes the loop gain from
+the closed-loop response, which cannot see a second path: a signal on the
+inverting input reaches inp through the input pairs' capacitances, and the
+OTA's output impedance in the hold turns it into a voltage inside the loop.
+outbuf now has its inverting input as a port (fb, tied to out in the
+channel), and buf_ota_loop breaks the loop there by double injection, with
+buffer P driven from on of the OTA in the hold (phase 1 on, as VALID leaves
+it) and the OTA outputs at rest and 0.3 V and 0.6 V apart in either sign.
+
+With the Miller capacitor of 1.7 pF it read 55.79 degrees at ff, 1.08 V and
+85 C on the core of commit d51b299 (the worst case, at rest), 56.85 at
+fast_hot and 62.51 at typ, and 55.83 degrees at ff, 1.08 V and 85 C on the
+core of section 2.23. Attempts, each judged also on the buffer term of
+noise_blocks at fast_hot (1182 e before):
+
+* A nulling resistor of 4.75 kohm gave at least 61.9 degrees, but the buffer
+  term rose to 1300 e and the OTA hold term from 311 e to 336 e. At 2.7 kohm
+  the margin fell to 44 degrees, and at 5.9 kohm to 57.7 degrees at ff,
+  1.32 V and -20 C. Not kept.
+* A second stage with 1.25 times the current gave at least 63 degrees, but
+  the buffer term rose to 1269 e and the inl figure to 0.178 % at typ and
+  fast_hot. Not kept.
+* A Miller capacitor of 1.95 pF (cap_cmim 36 um square) lowers the
+  crossover. It reads at least 61.9 degrees at every crossing of 1.08 V to
+  1.32 V and -20 C to 85 C with tt, ss and ff transistors on the core of
+  d51b299, 61.99 degrees at ff, 1.08 V and 85 C on the core of section 2.23,
+  and the buffer term falls to 1128 e. It is kept. On the core of d51b299
+  the inl figure at typ moved from 0.129 % to 0.164 %, which was not traced
+  further.
+
+Bounded holds were needed in buf_ota_loop: with unbounded DC holds the
+operating point at slow_cold fell into states with the OTA gates below ground
+or with op equal to on. The held input difference is limited to 20 mV and
+every hold to the supplies.
 
 3 Measurements
 ==============

@@ -333,3 +333,38 @@ that now covers it.
        and the largest code of both weight sets at every corner (design
        notes 8), and wf and wf_steep sample the worst phase that it finds.
      - make sweep, wf, wf_steep
+
+4 Findings at the range crossings
+=================================
+
+The drawn core was run at the fast and typical corners at 1.08 V and 85 C,
+which no earlier run covered. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E11
+     - INL 1.00 % at ff and 0.59 % at tt, 1.08 V, 85 C: driver A below its
+       floor and the OTA cascodes out of saturation.
+     - serious (measured)
+     - vclamp at 7 VDDA/16 with a wider clamp switch, wider folding
+       cascodes, CF of 220 units (design notes 2.23).
+     - inl_low_supply_hot
+   * - E12
+     - Output buffer margin near 55 degrees at ff, 1.08 V, 85 C when the
+       OTA in the hold drives it.
+     - minor (measured)
+     - Miller capacitor 1.95 pF (design notes 2.24).
+     - buf_ota_pm, buf_ota_pm_low_supply
+   * - E13
+     - The README gave the WF error with no target, and called failing
+       crossings not run.
+     - minor
+     - The results section states the WF target and the crossings' figures.
+     - README

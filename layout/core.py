@@ -294,7 +294,7 @@ def ota(layout):
     for d, g, s, w, l, ng in [("enb", "en", "vss", 0.5, 0.13, 1), ("ib", "ib", "vss", 2.0, 1.0, 1),
                               ("ib", "enb", "vss", 0.5, 0.13, 1), ("nbp", "ib", "vss", 2.0, 1.0, 1),
                               ("vbp", "en", "nbp", 1.0, 0.13, 1), ("vbcp", "ib", "vss", 2.0, 2.0, 1),
-                              ("vbcn", "vbcn", "xcn", 2.2, 0.35, 1), ("xcn", "vbcn", "vss", 0.6, 1.0, 1),
+                              ("vbcn", "vbcn", "xcn", 2.2, 0.35, 1), ("xcn", "vbcn", "vss", 1.2, 1.0, 1),
                               ("vbcn", "enb", "vss", 0.5, 0.13, 1)]:
         x = b.mos("n", d, g, s, w, l, ng, x) + 0.4
     x = b.tie("p", "vss", x, -1.6) + 0.6
@@ -306,7 +306,7 @@ def ota(layout):
         if k % 4 == 3:
             x = b.tie("p", "vss", x, -1.6) + 0.6
     for d, g, s in [("op", "vbcn", "f1"), ("on", "vbcn", "f2"), ("on", "vbcn", "f2"), ("op", "vbcn", "f1")]:
-        x = b.mos("n", d, g, s, 9.0, 0.35, 1, x) + 0.4
+        x = b.mos("n", d, g, s, 18.0, 0.35, 2, x) + 0.4
     x = b.tie("p", "vss", x, -1.6) + 1.0
     x = b.cap("op", "vss", 15.0, x, y0 - 16.0, reach=2.9) + 2.0
     b.cap("on", "vss", 15.0, x, y0 - 16.0, reach=2.9)
@@ -384,7 +384,7 @@ def caparray(layout):
     top = PITCH * len(nets)
     link = top + 0.75
     y1 = top + 1.5
-    cf_w, cf_x = 50.825, 2.6
+    cf_w, cf_x = 54.13, 2.6
     x0 = round((cf_x + cf_w + 1.0 - (15 * COLUMN + 3.6) / 2) / PITCH) * PITCH
     ux = lambda c: x0 + c * COLUMN                                      # noqa: E731
     uy = lambda r: y1 + PITCH * 14 + 1.6 + (r + 1) * ROW              # noqa: E731  14 tracks below

@@ -14,7 +14,7 @@ def test_bottom_plate_known_answer():
     weights = frames.read_weights()
     # 2 kT Cu sum|w| / CF^2 at 300 K, over the output of one electron
     kt = budget.BOLTZMANN * 300.0
-    feedback, unit, integrator = 1.6013e-12, 20.016e-15, 3882.90e-15
+    feedback, unit, integrator = 1.6013e-12, 20.016e-15, 4403.75e-15
     volts = np.sqrt(2 * kt * unit * 894 / integrator ** 2)
     per_electron = noise.ELECTRON * 447 * unit / (integrator * feedback)
     assert budget.bottom_plate_enc(weights, 300.0) == pytest.approx(volts / per_electron, rel=0.005)
@@ -23,8 +23,8 @@ def test_bottom_plate_known_answer():
 
 def test_reset_known_answer():
     weights = frames.read_weights()
-    volts = np.sqrt(2 * budget.BOLTZMANN * 300.0 / 3882.90e-15)
-    per_electron = noise.ELECTRON * 447 * 20.016e-15 / (3882.90e-15 * 1.6013e-12)
+    volts = np.sqrt(2 * budget.BOLTZMANN * 300.0 / 4403.75e-15)
+    per_electron = noise.ELECTRON * 447 * 20.016e-15 / (4403.75e-15 * 1.6013e-12)
     assert budget.reset_enc(weights, 300.0) == pytest.approx(volts / per_electron, rel=0.005)
 
 

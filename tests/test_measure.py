@@ -180,9 +180,9 @@ def test_nominal_capacitors_and_gain():
 
     unit = post.cap_size("caparray", "xup0_0")
     assert unit == pytest.approx(20.016e-15, rel=1e-4)
-    assert post.cap_size("caparray", "xcf_p") / unit == pytest.approx(194.0, rel=1e-3)
+    assert post.cap_size("caparray", "xcf_p") / unit == pytest.approx(220.0, rel=1e-3)
     gain = post.nominal_gain(frames.read_weights())
     feedback = post.cap_size("csa", "xcf")
-    assert gain == pytest.approx(447 / 194.0 / feedback, rel=2e-3)
+    assert gain == pytest.approx(447 / 220.0 / feedback, rel=2e-3)
     with pytest.raises(measure.MeasureError):
         post.cap_size("caparray", "xnothing")
