@@ -23,9 +23,9 @@ GDS     := $(patsubst %,$(BUILD)/gds/%.gds,$(DRAWN))
 MERGED  := $(patsubst %,$(BUILD)/merged/%.spice,$(DRAWN))
 
 # range crossings: slow process at low supply and 85 C, fast process at high
-# supply and -20 C
-CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20
-CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop
+# supply and -20 C, fast process at low supply and 85 C (+ joins settings)
+CROSSINGS := slow_cold:temp=85 fast_hot:temp=-20 fast_hot:vdd=1.08
+CROSSING_BENCHES := frame inl csa_loop ota_loop buf_loop buf_ota_loop
 
 .PHONY: all setup rtl layout gds plot stim frame bench check test signoff mismatch sweep crossings noise clean
 
@@ -95,9 +95,10 @@ noise: setup rtl layout
 # block benches at the range crossings, one run folder each
 crossings: setup rtl layout
 	@status=0; for crossing in $(CROSSINGS); do \
-	    corner=$${crossing%%:*}; at=$${crossing#*:}; \
-	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) -j 2 --corner $$corner --at $$at \
-	        --out $(BUILD)/crossings/$$corner-$${at%%=*}$${at#*=} || status=1; \
+	    corner=$${crossing%%:*}; settings=$${crossing#*:}; \
+	    at=$$(echo $$settings | tr '+' ' ' | sed 's/[^ ]*/--at &/g'); \
+	    $(SIGNOFF) sim $(CONFIG) $(CROSSING_BENCHES) -j 2 --corner $$corner $$at \
+	        --out $(BUILD)/crossings/$$corner-$$(echo $$settings | tr '+=' '-_') || status=1; \
 	done; exit $$status
 
 test: setup

@@ -76,8 +76,8 @@ lholdp  hp     gpo    1e9
 lholdn  hn     gno    1e9
 eholdc  hc     0      value={v(vbpo) + (v(op) + v(on)) / 2 - v(vocm)}
 lholdc  hc     cmx    1e9
-cfp     op     gpo    3.883p
-cfn     on     gno    3.883p
+cfp     op     gpo    4.404p
+cfn     on     gno    4.404p
 
 * Each input carries the fixed 45 fF of the switches on ip (all bottom plates
 * on vcmi, as in the hold), and a transfer adds the code's units with 1.43 fF

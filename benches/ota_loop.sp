@@ -90,10 +90,11 @@ lboost hboost xarr.g_short {lh}
 * The full-scale operating points need a first guess at the held levels with
 * the extracted core, or gmin and source stepping both fail (at fast_hot with
 * the outputs alone, at slow_cold with the outputs but not the gates, and at
-* slow_cold again with the wider folding cascodes unless the folding and
-* source nodes are guessed too).
+* slow_cold again with the wider folding cascodes unless the folding nodes
+* are guessed too). A fixed guess of 0.2 V on them, or one on the source
+* nodes, stalls the step test at the fast corner at -20 C.
 .nodeset v(op)={vdd/2 + vfs/2} v(on)={vdd/2 - vfs/2} v(fp)={vdd/4} v(fn)={vdd/4}
-+        v(xota.f1)=0.2 v(xota.f2)=0.2 v(xota.s7)={vdd-0.17} v(xota.s8)={vdd-0.17}
++        v(xota.f1)={vdd/5.4} v(xota.f2)={vdd/5.4}
 
 * ----------------------------------------------------------------------------
 * probes

@@ -110,8 +110,9 @@ The problems below are known and not yet mended. Each pending row of
 * The sampling drivers have a gain error of about -1.2 %, shared by both.
 * The beta multiplier gives 6.7 uA, 10 uA and 14.9 uA at slow_cold, typ and
   fast_hot, so every block runs at two thirds of its current at slow_cold.
-* vclamp and vcmi are fixed fractions of VDDA, so s swings down to 0.18 V at
-  1.08 V with 0.4 pC in the 160 ns mode, 17 mV above driver A's floor.
+* vclamp and vcmi are fixed fractions of VDDA. With vclamp at 7 VDDA/16
+  (section 2.23) s swings down to 0.24 V at slow_cold with 0.4 pC in the
+  160 ns mode (frame, run full-1224a).
 * vcmi is an rppd tap with 6 pF, which the bottom plates pump by about 30 mV
   in every window and which settles with about 400 ns (section 2.18).
 * The gates of the main bootstrapped switches reach 1.5 V to 2.2 V above the
