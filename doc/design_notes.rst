@@ -1073,8 +1073,9 @@ The table below gives three runs of csa_noise and noise_blocks through
 (CF of 252 units and the first OTA, the circuit of run ci-1223a),
 noise-1223b on commit 88e2190 with the OTA of commit a406cdc put back (CF of
 194 units, section 2.19), noise-1223c on commit 88e2190 (the OTA of
-section 2.20) and noise-1223d (``make noise`` on commit 92b3b60, the bias
-core of section 2.22). The buffers are unchanged throughout (section 2.21).
+section 2.20), noise-1223d (``make noise`` on commit 92b3b60, the bias
+core of section 2.22) and noise-1224a (``make noise`` on commit 4d44855, the
+circuit of sections 2.23 and 2.24). The buffers are unchanged throughout (section 2.21).
 Each cell gives typ / slow_cold / fast_hot.
 
 .. list-table::
@@ -1085,37 +1086,45 @@ Each cell gives typ / slow_cold / fast_hot.
      - noise-1223b (CF 194)
      - noise-1223c (CF 194, OTA 1/f)
      - noise-1223d (bias core)
+     - noise-1224a (CF 220, Miller 1.95 pF)
    * - CSA, with its bias held
      - 1371 / 1319 / 1437
      - 1371 / 1319 / 1437
      - 1371 / 1319 / 1437
      - 1372 / 1279 / 1451
+     - 1371 / 1277 / 1449
    * - Sampling drivers and top plates
      - 866 / 866 / 876
      - 866 / 866 / 876
      - 866 / 866 / 876
      - 866 / 863 / 877
+     - 864 / 859 / 876
    * - Bottom-plate kT/C of the arrays
      - 436 / 440 / 440
      - 436 / 440 / 440
      - 436 / 440 / 440
+     - 436 / 440 / 439
      - 436 / 440 / 439
    * - OTA, transfers and hold together
      - 872 / 798 / 946
      - 823 / 755 / 892
      - 620 / 587 / 657
      - 620 / 592 / 652
+     - 626 / 596 / 658
    * - Integrator reset on CF
      - 231 / 233 / 233
      - 203 / 205 / 205
      - 203 / 205 / 205
      - 203 / 205 / 204
+     - 216 / 218 / 218
    * - Output buffers
      - 1418 / 1295 / 1577
      - 1092 / 997 / 1214
      - 1092 / 997 / 1214
      - 1089 / 1019 / 1182
+     - 1184 / 1109 / 1279
    * - Detector leakage
+     - 9 / 9 / 9
      - 9 / 9 / 9
      - 9 / 9 / 9
      - 9 / 9 / 9
@@ -1125,6 +1134,7 @@ Each cell gives typ / slow_cold / fast_hot.
      - 2175 / 2071 / 2310
      - 2106 / 2016 / 2230
      - 2106 / 2001 / 2221
+     - 2158 / 2048 / 2275
 
 The earlier method (run noise-1222b) took the OTA through the signed weights
 with one half-scale spectrum and referred the back end through the nominal
@@ -1133,7 +1143,7 @@ limit: in run noise-1223a it reads 1246 e at fast_hot from 1 kHz, 992 e from
 100 kHz and 946 e from 203 kHz. The CSA term moves by less than 0.1 % when it
 is cut at 203 kHz as well.
 
-The total reads 2221 e at fast_hot against the 1800 e that the budget
+The total reads 2275 e at fast_hot (noise-1224a) against the 1800 e that the budget
 allows, and it is pending with that figure. The output buffers drive the
 1 pF ADC capacitor, and the second stage and nulling resistor of a Miller
 buffer each add about kT/CL above the loop's unity-gain frequency, so their
