@@ -555,12 +555,18 @@ noise_blocks at fast_hot (1182 e before):
   the buffer term rose to 1269 e and the inl figure to 0.178 % at typ and
   fast_hot. Not kept.
 * A Miller capacitor of 1.95 pF (cap_cmim 36 um square) lowers the
-  crossover. It reads at least 61.9 degrees at every crossing of 1.08 V to
+  crossover. It read at least 61.9 degrees at every crossing of 1.08 V to
   1.32 V and -20 C to 85 C with tt, ss and ff transistors on the core of
-  d51b299, 61.99 degrees at ff, 1.08 V and 85 C on the core of section 2.23,
-  and the buffer term falls to 1128 e. It is kept. On the core of d51b299
-  the inl figure at typ moved from 0.129 % to 0.164 %, which was not traced
-  further.
+  d51b299, and the buffer term fell to 1128 e. It cost linearity, though: on
+  the core of section 2.23 debug copies of the inl deck at ff, 1.08 V and
+  85 C read 0.341 % against 0.245 % with 1.7 pF, the integrator's own part
+  being 0.309 % and 0.292 %, so the buffers settle worse in the hold. Not
+  kept.
+* A Miller capacitor of 1.8 pF (cap_cmim 34.6 um square) reads 58.6 degrees
+  at ff, 1.08 V and 85 C, 59.8 at fast_hot, 63.5 at ff, 1.32 V and -20 C and
+  65.3 at typ on the core of section 2.23, and 0.282 % in the same inl copy.
+  It is kept. The buffer term at fast_hot reads 1312 e, against 1279 e with
+  1.95 pF (runs noise-1224b and noise-1224a).
 
 Bounded holds were needed in buf_ota_loop: with unbounded DC holds the
 operating point at slow_cold fell into states with the OTA gates below ground
@@ -1074,8 +1080,8 @@ The table below gives three runs of csa_noise and noise_blocks through
 noise-1223b on commit 88e2190 with the OTA of commit a406cdc put back (CF of
 194 units, section 2.19), noise-1223c on commit 88e2190 (the OTA of
 section 2.20), noise-1223d (``make noise`` on commit 92b3b60, the bias
-core of section 2.22) and noise-1224a (``make noise`` on commit 4d44855, the
-circuit of sections 2.23 and 2.24). The buffers are unchanged throughout (section 2.21).
+core of section 2.22) and noise-1224b (``make noise`` on the circuit of
+sections 2.23 and 2.24). The buffers are unchanged throughout (section 2.21).
 Each cell gives typ / slow_cold / fast_hot.
 
 .. list-table::
@@ -1086,7 +1092,7 @@ Each cell gives typ / slow_cold / fast_hot.
      - noise-1223b (CF 194)
      - noise-1223c (CF 194, OTA 1/f)
      - noise-1223d (bias core)
-     - noise-1224a (CF 220, Miller 1.95 pF)
+     - noise-1224b (CF 220, Miller 1.8 pF)
    * - CSA, with its bias held
      - 1371 / 1319 / 1437
      - 1371 / 1319 / 1437
@@ -1110,7 +1116,7 @@ Each cell gives typ / slow_cold / fast_hot.
      - 823 / 755 / 892
      - 620 / 587 / 657
      - 620 / 592 / 652
-     - 626 / 596 / 658
+     - 631 / 601 / 664
    * - Integrator reset on CF
      - 231 / 233 / 233
      - 203 / 205 / 205
@@ -1122,7 +1128,7 @@ Each cell gives typ / slow_cold / fast_hot.
      - 1092 / 997 / 1214
      - 1092 / 997 / 1214
      - 1089 / 1019 / 1182
-     - 1184 / 1109 / 1279
+     - 1211 / 1133 / 1312
    * - Detector leakage
      - 9 / 9 / 9
      - 9 / 9 / 9
@@ -1134,7 +1140,7 @@ Each cell gives typ / slow_cold / fast_hot.
      - 2175 / 2071 / 2310
      - 2106 / 2016 / 2230
      - 2106 / 2001 / 2221
-     - 2158 / 2048 / 2275
+     - 2174 / 2063 / 2295
 
 The earlier method (run noise-1222b) took the OTA through the signed weights
 with one half-scale spectrum and referred the back end through the nominal
@@ -1143,7 +1149,7 @@ limit: in run noise-1223a it reads 1246 e at fast_hot from 1 kHz, 992 e from
 100 kHz and 946 e from 203 kHz. The CSA term moves by less than 0.1 % when it
 is cut at 203 kHz as well.
 
-The total reads 2275 e at fast_hot (noise-1224a) against the 1800 e that the budget
+The total reads 2295 e at fast_hot (noise-1224b) against the 1800 e that the budget
 allows, and it is pending with that figure. The output buffers drive the
 1 pF ADC capacitor, and the second stage and nulling resistor of a Miller
 buffer each add about kT/CL above the loop's unity-gain frequency, so their

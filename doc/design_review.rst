@@ -360,7 +360,8 @@ which no earlier run covered. The findings are listed below.
      - Output buffer margin near 55 degrees at ff, 1.08 V, 85 C when the
        OTA in the hold drives it.
      - minor (measured)
-     - Miller capacitor 1.95 pF (design notes 2.24).
+     - Miller capacitor 1.8 pF, the inverting input a port for the loop
+       break (design notes 2.24).
      - buf_ota_pm, buf_ota_pm_low_supply
    * - E13
      - The README gave the WF error with no target, and called failing
