@@ -11,6 +11,11 @@ bias start-up after supply ramps and after enable, with the channel's bias loads
 
 .option method=gear reltol=1e-4
 
+* With enable low the booster gate of the CSA's reset switch floats, and at
+* slow_cold every operating-point method failed on it once the clamp switch
+* was widened. It starts discharged.
+.nodeset v(xstep.xcsa.gate)=0
+
 * Every case loads the six outputs with the cells that take them in the
 * channel, inputs at their rest levels, so the gate load follows those cells.
 * A small probe on each output node copies the current that the cell mirrors
