@@ -527,7 +527,12 @@ operating point, so 7 VDDA/16 was kept.
 
 With the wider cascodes the full-scale operating points of ota_loop at
 slow_cold failed gmin and source stepping, and the transient fallback landed
-on the wrong level. The deck now also guesses the folding and source nodes.
+on the wrong level. The deck now also guesses the folding nodes, at VDDA/5.4.
+A fixed guess of 0.2 V, or one on the source nodes s7 and s8, stalled its
+step test at the fast corner at -20 C. With the wider clamp switch,
+bias_start at slow_cold failed every operating-point method on the floating
+booster gate of the CSA's reset switch (enable low), and the deck now starts
+that gate discharged (run ci-1224a, then single runs).
 
 2.24 Output buffer margin with the OTA as its source
 ---------------------------------------------------
