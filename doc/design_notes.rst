@@ -507,10 +507,11 @@ gain with op and on 0.5 V apart from 33.0 dB to 37.6 dB at ff, 1.08 V and
 85 C. ota_pm reads 65.4, 65.1 and 63.8 degrees on the edited netlist. CF is
 220 units (one cap_cmim of 54.13 um square, 4403.7 fF at typ), so the full
 scale at ff, 1.08 V and 85 C is 0.57 V differential. The back end's noise
-in electrons rises by the ratio of CF, 1.13 times. The drawn core reads
+in electrons rises by the ratio of CF, 1.13 times. The drawn core read
 0.235 % at ff and 0.192 % at tt, 1.08 V and 85 C (runs inl1-1224a and
-inl1-1224b), and the own row inl_low_supply_hot judges both crossings in
-every sign-off run.
+inl1-1224b), and with the clamp switch below and the buffers of section 2.24
+0.282 % and 0.220 % (run ci-1224b). The own row inl_low_supply_hot judges
+both crossings in every sign-off run.
 
 The higher clamp level cost WF error at slow_cold. A whole sign-off run of
 the channel on this core (full-1224a) read wf at 5.09 % there, against 4.74 %
@@ -524,6 +525,7 @@ remaining 0.16 points come from driver A, whose tail current falls by 3.5 %
 at the higher input level. A clamp level of 13 VDDA/32 read 0.38 % of INL at
 ff, 1.08 V and 85 C, and its copy of the wf run at slow_cold failed its
 operating point, so 7 VDDA/16 was kept.
+Run ci-1224b reads wf at 4.75 % at slow_cold and wf_steep at 3.27 %.
 
 With the wider cascodes the full-scale operating points of ota_loop at
 slow_cold failed gmin and source stepping, and the transient fallback landed
@@ -1168,63 +1170,71 @@ its input device nor its sink, and that source has not been found yet.
 6 Range crossings
 =================
 
-``make crossings`` runs frame, inl and the three loop benches at the slow
+``make crossings`` runs frame, inl and the four loop benches at the slow
 corner at 85 C and at the fast corner at -20 C, where the process and the
-temperature pull against each other. The table below gives run cross-1222d
-(commit 28fe33f, on the schematic) beside run cross-1222a (the commit with
-1 ns clock edges, before the changes of sections 4.6 and 4.7). Every figure
-meets its row. The target ends in an error all the same, because signoff
-also prints function_typ and inl_stretch at these corners, which are rows of
-typ alone and a stretch row. Runs cross-1222b and cross-1222c stopped in inl
-at node en, as section 4.6 describes.
+temperature pull against each other, and at the fast corner at 1.08 V and
+85 C, where the swing has the least headroom. The last keeps VDDD at
+1.32 V, because buf_loop has no digital supply; the own rows
+inl_low_supply_hot and buf_ota_pm_low_supply judge that corner with both
+supplies at 1.08 V in every sign-off run. The table below gives run
+cross-1224b (``make crossings`` on commit 06f652a, the extracted core).
+Every figure meets its row. An earlier run on the circuit with CF of 252
+units (cross-1222d) never covered the fast corner at 1.08 V, where that
+circuit failed inl (section 2.23).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - slow, 1.08 V, 85 C (a / d)
-     - fast, 1.32 V, -20 C (a / d)
+     - slow, 1.08 V, 85 C
+     - fast, 1.32 V, -20 C
+     - fast, 1.08 V, 85 C
      - Limit
    * - function, gain error (%)
-     - 12.08 / 11.69
-     - 10.85 / 9.62
+     - 14.22
+     - 13.53
+     - 12.06
      - 15
-   * - gain error, 20 ns mode (%)
-     - -12.08 / -11.69
-     - 10.85 / 9.39
-     -
-   * - gain error, 160 ns mode (%)
-     - -11.29 / -11.61
-     - 9.47 / 9.62
-     -
-   * - speed change (%)
-     - 0.27 / 0.09
-     - 0.13 / 0.35
-     -
    * - lowest s in the 160 ns mode (V)
-     - 0.176 / 0.176
-     - 0.218 / 0.218
+     - 0.242
+     - 0.301
+     - 0.197
      -
    * - inl (% of 0.4 pC)
-     - 0.335 / 0.335
-     - 0.081 / 0.206
+     - 0.193
+     - 0.111
+     - 0.309
      - 0.5
    * - ota_pm (degrees)
-     - 67.4 / 67.4
-     - 65.8 / 65.8
+     - 64.4
+     - 64.3
+     - 63.6
      - 55
    * - ota_cm_pm (degrees)
-     - 72.3 / 72.3
-     - 69.7 / 69.7
+     - 73.9
+     - 75.0
+     - 75.5
      - 45
    * - buf_pm (degrees)
-     - 64.8 / 64.8
-     - 66.7 / 66.7
+     - 69.0
+     - 68.8
+     - 63.1
+     - 55
+   * - buf_ota_pm (degrees)
+     - 65.8
+     - 63.5
+     - 58.7
      - 55
    * - csa_pm (degrees)
-     - 64.4 / 64.4
-     - 64.4 / 64.4
+     - 64.4
+     - 64.7
+     - 65.2
      - 55
+
+The gain spread at the first two crossings sits within a point of the
+function row's 15 %. The target ends in an error all the same, because
+signoff also prints function_typ and inl_stretch at these corners, which are
+rows of typ alone and a stretch row.
 
 7 Mismatch
 ==========

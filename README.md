@@ -49,92 +49,121 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The extracted figures below come from run **ci-1223g**: `.ci/run` on a clean
-clone of commit 9629425 with an empty HOME, on 2026-12-23. It ended in
-SIGNOFF PASS for `core` and SIGNOFF OPEN for `shaper`, with every failing
-item on the pending list. In it the OTA, the CMFB and both capacitor arrays
-are simulated as extracted by Magic (capacitance only, fingers joined per
-device), and every other block as its schematic. The schematic figures come
-from run ci-1223c on commit ac92ca7, with estimated wire loads in the OTA.
-The WF decks (wf, wf_steep and wfsum) run at reltol 5e-4, inl and wake at
-reltol 1e-3, each at trtol 7, the settings that tighter ones confirm (design
-notes 4.9 and 9.8), and the other channel decks at reltol 2e-3 and trtol
-12. Rows marked (x) are the specification's rows on the extracted core. The
-limits are the specification's, and every unmet row is in `signoff/pending`.
+The figures below come from run **ci-1224b**: `.ci/run` on a clean clone of
+commit 8fffdd2 with an empty HOME, on 2026-12-24. It ended in SIGNOFF PASS
+for `core` and SIGNOFF OPEN for `shaper`, with every failing item on the
+pending list. In it the OTA, the CMFB and both capacitor arrays are
+simulated as extracted by Magic (capacitance only, fingers joined per
+device), and every other block as its schematic. signoff's own table labels
+these rows "on the schematic", although the three drawn cells come from
+`build/merged` through the `extracted` keys of `signoff/shaper.toml`. The WF decks (wf, wf_steep and wfsum)
+run at reltol 5e-4, inl and wake at reltol 1e-3, each at trtol 7, the
+settings that tighter ones confirm (design notes 4.9 and 9.8), and the other
+channel decks at reltol 2e-3 and trtol 12. The limits are the
+specification's, and every unmet row is in `signoff/pending`.
 
-| Row | Limit | schematic, ci-1223c (typ / slow_cold / fast_hot) | extracted core, ci-1223g (typ / slow_cold / fast_hot) |
-|---|---|---|---|
-| function_typ: gain error, both modes | 3 % | 1.77 | 0.81 |
-| function: gain spread, both modes | 15 % | 1.77 / 10.75 / 9.08 | 0.81 / 12.89 / 12.08 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 1.59 / 3.95 / 1.47 | 2.80 / 4.74 / 1.02 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.54 / 3.06 / 0.52 | 1.96 / 3.14 / 1.03 |
-| inl (x) | 0.5 % of 0.4 pC | 0.126 / 0.117 / 0.197 | 0.129 / 0.053 / 0.168 |
-| inl_stretch | 0.1 % of 0.4 pC | 0.126 / 0.117 / 0.197 (missed) | 0.129 / 0.053 / 0.168 (missed) |
-| wake: gain 2 us after enable | 1 % | 0.016 / 0.128 / 0.008 | 0.041 / 0.175 / 0.024 |
-| ota_pm: OTA differential margin (x) | 55 deg | 63.7 / 63.9 / 61.9 | 64.70 / 64.37 / 63.16 |
-| ota_cm_pm: CMFB loop margin (x) | 45 deg | 69.8 / 71.8 / 69.3 | 73.95 / 75.79 / 73.84 |
-| csa_pm: CSA loop margin | 55 deg | 64.2 / 64.5 / 64.3 | 64.20 / 64.54 / 64.34 |
-| buf_pm: output buffer margin | 55 deg | 67.3 / 69.6 / 61.0 | 67.28 / 69.56 / 61.03 |
-| bias_start: latest of three cases | 1000 ns | 301 / 498 / 242 | 300 / 497 / 242 |
-| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1372 / 1279 / 1451 | 1372 / 1279 / 1451 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.23 to 0.57 | 0.54 to 0.95 |
-| iactive: mean supply current over a frame | 1400 uA | 1291 | 1312 |
-| ipd: analog power-down current (fast_hot) | 2 uA | 1.21 | 1.67 |
-| gate_stress: boosted switch pairs, fast_hot (own row) | 1.32 V | 1.37 (pending) | 1.43 (pending) |
-| enc20, enc160, gain_agree | | model not built, pending | model not built, pending |
-| seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | sequencer bench and flow not built, pending | pending |
+The WF error is taken against the programmed weights seen through the
+nominal front end, two poles of 5.49 ns natural time constant and 0.684
+damping, sampled 1.6 ns after the clock edge that ends phase 1. It is not an
+error against the bare staircase of weights. Measured and target values are
+both normalised at the frame of 0.2 pC at the WF peak, and the error is read
+at the output and at every integrator partial sum of three frames: 0.2 pC at
+the WF peak, 0.4 pC 5 ns after the window opens (the zero point), and
+0.2 pC at the worst phase before the peak (6 ns before its sampling instant
+for the reference weights, 4 ns for the steep set). The zero point is
+compared at its full charge with the 0.2 pC frame, so it reads twice its
+error per unit charge.
 
-Extraction moved the gain spread and the WF error at slow_cold by more than a
-tenth of their limits (design notes 9.9).
+The table below gives each row at typ / slow_cold / fast_hot. Rows marked
+(x) are the specification's rows on the extracted core.
 
-The range crossings (`make crossings`, run cross-1222d on commit 28fe33f,
-design notes section 6) met every row on the circuit of that time (CF of
-252 units, the first OTA and bias core); they were not rerun on this one.
+| Row | Limit | extracted core, ci-1224b (typ / slow_cold / fast_hot) |
+|---|---|---|
+| function_typ: gain error, both modes | 3 % | 0.79 |
+| function: gain spread, both modes | 15 % | 0.79 / 13.43 / 12.12 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 2.57 / 4.75 / 0.95 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.97 / 3.27 / 1.02 |
+| inl (x) | 0.5 % of 0.4 pC | 0.067 / 0.037 / 0.104 |
+| inl_low_supply_hot: inl at 1.08 V and 85 C, tt and ff (own row) | 0.5 % of 0.4 pC | 0.220 (tt) / 0.282 (ff) |
+| inl_stretch | 0.1 % of 0.4 pC | 0.067 / 0.037 / 0.104 (missed at fast_hot) |
+| wake: gain 2 us after enable | 1 % | 0.063 / 0.149 / 0.071 |
+| ota_pm: OTA differential margin (x) | 55 deg | 64.76 / 64.41 / 63.17 |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 74.78 / 76.01 / 74.81 |
+| csa_pm: CSA loop margin | 55 deg | 64.24 / 64.59 / 64.38 |
+| buf_pm: output buffer margin, ideal source | 55 deg | 70.08 / 72.21 / 64.00 |
+| buf_ota_pm: output buffer margin, driven by the OTA in the hold (own row) | 55 deg | 65.35 / 68.84 / 59.78 |
+| buf_ota_pm_low_supply: the same at ff, 1.08 V, 85 C (own row) | 55 deg | 58.61 |
+| bias_start: latest of three cases | 1000 ns | 300 / 498 / 242 |
+| csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 / 1277 / 1449 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.55 to 0.93 |
+| iactive: mean supply current over a frame | 1400 uA | 1303 |
+| ipd: analog power-down current (fast_hot) | 2 uA | 1.72 |
+| gate_stress: boosted switch pairs, fast_hot (own row) | 1.32 V | 1.43 (pending) |
+| enc20, enc160, gain_agree | | model not built, pending |
+| seq_bench, seq_reset, seq_current, seq_routing, slacks, active_total | | sequencer bench and flow not built, pending |
 
-The noise budget of the 20 ns mode (design notes, section 5, run noise-1223d:
-`make noise` on commit 92b3b60) totals 2221 e at fast_hot, 2106 e at typ and
-2001 e at slow_cold against the 1800 e aimed for, and is pending. These are
-estimates from `.noise`, and they put the 2000 e row of the specification
-out of reach with the reference weights until the model's optimum weights
-and the CSA's unexplained white noise are taken up.
+The channel is specified from 1.08 V to 1.32 V and from -20 C to 85 C. The
+crossings of supply and temperature against the process corners are run by
+`make crossings` (slow at 1.08 V and 85 C, fast at 1.32 V and -20 C, fast
+at 1.08 V and 85 C), and the two at 1.08 V and 85 C that once failed are
+also own rows of every sign-off run (above). In run cross-1224b (`make crossings` on commit 06f652a, design notes
+section 6) every row holds at all three. inl reads 0.193 %, 0.111 % and
+0.309 %, the gain spread 14.22 %, 13.53 % and 12.06 %, and the output
+buffer's margin with the OTA as its source 65.8, 63.5 and 58.7 degrees, in
+that order. With both supplies at 1.08 V and 85 C, run ci-1224b reads inl
+at 0.220 % (tt) and 0.282 % (ff) and that margin at 58.61 degrees (ff). The
+gain spread at the first two crossings is within a point of its 15 % limit.
+
+The noise budget of the 20 ns mode (design notes, section 5, run
+noise-1224b: `make noise` on the circuit of commit 8fffdd2) totals 2295 e at
+fast_hot, 2174 e at typ and 2063 e at slow_cold against the 1800 e aimed
+for, and is pending. These are estimates from `.noise`, and they put the
+2000 e row of the specification out of reach with the reference weights
+until the model's optimum weights and the CSA's unexplained white noise are
+taken up.
 
 Thirty mismatch seeds of wfsum at typ (`make mismatch`, run mm-1223b on
 commit 92b3b60, design notes section 7) read a plateau error of 0.52 % mean,
 0.20 % sigma and 1.11 % worst, and a gain error of 1.66 % mean, 0.81 % sigma
 and 3.91 % worst. The injection sweeps (`make sweep`, run sweep-1223d on the
 same commit, design notes section 8) read at most 2.12 % of peak for the
-reference weights and 3.03 % for the steep set, both at slow_cold.
+reference weights and 3.03 % for the steep set, both at slow_cold. Both
+were run with CF of 194 units and the clamp level at 3 VDDA/8, and have not
+been rerun on this circuit.
 
-The CPU minutes of each single-threaded ngspice run of ci-1223g are listed
-below (ngspice's analysis time). The whole run took 75.4 CPU minutes against
-the 75 aimed for, and its longest deck, wf at typ, 4.65. For its first three
-minutes four design simulations ran beside it, which inflates the CPU time
-of the decks that ran then. The whole `.ci/run` took 20.9 minutes and 78.5
-minutes of user CPU time, with four ngspice runs at a time on 8 cores. Run
-ci-1223h, the same on commit aaddced with nothing beside it, took 83.3 CPU
-minutes (longest deck wf at fast_hot, 4.95), so the 75 minutes are missed
-and stand in `signoff/pending` as cpu_time.
+The CPU minutes of each single-threaded ngspice run of ci-1224b are listed
+below (ngspice's analysis time). The whole run took 126.2 CPU minutes
+against the 75 aimed for, and its longest deck, wf at typ, 7.50 against 6 (seven decks exceed 6),
+so both stand in `signoff/pending` as cpu_time. The two inl runs at 1.08 V
+and 85 C add 10.9 minutes. The same decks took about a third less in run
+ci-1223h on the former circuit. A pair of inl runs side by side after
+ci-1224b, the former circuit against this one at tt, 1.08 V and 85 C, read
+5.25 and 4.87 minutes, so the circuit did not slow the decks, and the rest
+of the difference lies with the machine at the time of the run, which was
+not measured further. The whole `.ci/run` took about 37 minutes with four
+ngspice runs at a time on 8 cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 3.09 | 2.91 | 3.19 |
-| wake | 3.82 | 3.70 | 4.31 |
-| inl | 4.29 | 3.89 | 4.32 |
-| wf | 4.65 | 4.26 | 4.35 |
-| wf_steep | 3.64 | 3.32 | 3.39 |
-| wfsum (5 samples at typ) | 2.30 to 2.46 | | |
-| supply | 1.15 | | 1.24 |
-| stress | | | 0.71 |
-| bias_start | 0.49 | 0.53 | 0.45 |
-| ota_loop (shaper and core each) | 0.28, 0.26 | 0.25, 0.26 | 0.25, 0.26 |
-| csa_loop, buf_loop, csa_noise | 0.1 or less | | |
+| frame | 4.41 | 4.26 | 4.75 |
+| wake | 5.73 | 4.70 | 6.03 |
+| inl | 7.38 | 6.23 | 6.64 |
+| inl at 1.08 V and 85 C | 5.47 | | 5.43 |
+| wf | 7.50 | 7.09 | 7.18 |
+| wf_steep | 5.32 | 5.19 | 5.09 |
+| wfsum (5 samples at typ) | 3.79 to 4.08 | | |
+| supply | 1.43 | | 1.44 |
+| stress | | | 1.29 |
+| bias_start | 0.82 | 0.88 | 0.82 |
+| ota_loop (shaper) | 0.32 | 0.37 | 0.27 |
+| csa_loop, buf_loop, buf_ota_loop, csa_noise | 0.13 or less | | |
 
 ## Layout
 
 The core (filter OTA, CMFB and both capacitor arrays) is drawn by
 `layout/core.py` and passes the kit's DRC and LVS in `signoff/core.toml`,
 which also judges the OTA's loop margin on the extracted core (core_ota_pm,
-SIGNOFF PASS in run ci-1223g). The arrays share one common-centroid grid of
+SIGNOFF PASS in run ci-1224b). The arrays share one common-centroid grid of
 8 x 16 units inside a ring of 52 dummies, with the two feedback capacitors
 mirrored above it. The areas below are signoff's figures of each cell, and
 the outline is that of the three cells placed as in the plot, 10 um apart
@@ -142,11 +171,11 @@ the outline is that of the three cells placed as in the plot, 10 um apart
 
 | Cell | Area (um2) |
 |---|---|
-| caparray | 32980 |
+| caparray | 34668 |
 | ota | 9161 |
 | cmfb | 1867 |
-| sum | 44008 |
-| placed core outline, 283.4 um x 206.6 um | 58545 |
+| sum | 45696 |
+| placed core outline, 283.4 um x 209.9 um | 59481 |
 
 ![Drawn core: caparray above, OTA and CMFB below](doc/core_layout.png)
 
