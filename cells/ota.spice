@@ -45,8 +45,8 @@ xm4b    d4    d4    vss   vss   sg13_lv_nmos w=20u l=0.55u ng=8 as=4.25p ad=4.25
 xm4a    f1    d4    vss   vss   sg13_lv_nmos w=37.52u l=0.55u ng=16 as=6.8p ad=6.8p ps=45.4u pd=45.4u          $ width of 15 units, 79 uA
 
 * output branches
-xm5     op    vbcn  f1    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, op down to 0.27 V at 1.08 V
-xm6     on    vbcn  f2    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, on down to 0.27 V at 1.08 V
+xm5     op    vbcn  f1    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, swing at 1.08 V
+xm6     on    vbcn  f2    vss   sg13_lv_nmos w=36u l=0.35u ng=4 as=9.18p ad=6.12p ps=56.0u pd=37.4u          $ wide for a low Vgs, swing at 1.08 V
 xm9     op    vbcp  s7    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm10    on    vbcp  s8    vdda  sg13_lv_pmos w=32u l=0.3u ng=4 as=8.16p ad=8.16p ps=50u pd=50u               $ gain, 0.19 V at full swing
 xm7     s7    cmc   vdda  vdda  sg13_lv_pmos w=48u l=0.5u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u          $ CMFB controlled, 53 uA

@@ -46,6 +46,6 @@ xmnm2       stage1   mirror_n vss      vss   sg13_lv_nmos w=36u l=2u ng=2 as=12.
 xmpo        out      bias_f   rail     vdda  sg13_lv_pmos w=44u l=2u ng=4 as=11.22p ad=7.48p ps=68.04u pd=45.36u      $ 28 uA, long for gain
 xmno        out      stage1   vss      vss   sg13_lv_nmos w=28u l=1u ng=3 as=6.347p ad=6.347p ps=38.69u pd=38.69u     $ Vgs near mirror_n, long for gain
 xrzero      stage1   zero     vss            rppd w=1u l=14u b=0                                                      $ 3.7 kohm, zero near the output pole
-xcmiller    zero     out                     cap_cmim w=34.6u l=34.6u                                                     $ 1.8 pF: margin with the OTA as source; 1.95 pF slew-limits the hold
+xcmiller    zero     out                     cap_cmim w=34.6u l=34.6u                                                     $ 1.8 pF: margin with the OTA as source; 1.95 pF cost INL in the hold
 
 .ends outbuf
