@@ -426,15 +426,17 @@ def caparray(layout):
             b.pins.append((plate, x, x, yd, 0.0, "Metal5"))
 
     # Metal5 shields on vss between the rows keep the top-plate strips off the
-    # bottom-plate lines below them, whose coupling adds to a bit's weight
+    # bottom-plate lines below them, whose coupling adds to a bit's weight.
+    # They keep 0.24 um from the plates, which are wider than 0.39 um and run
+    # beside them for more than 1 um (Mn.e).
     tabs = [(r, c) for bits in (centroid_bits(P_COLUMNS), centroid_bits(N_COLUMNS))
             for (r, c), bit in bits.items() if bit is None]
     for r in range(8):
         cut = sorted(ux(c) for row, c in tabs if row == r + 1)
-        holes = [(cut[0] - 0.81, cut[-1] + 4.41)] if cut else []
+        holes = [(cut[0] - 0.84, cut[-1] + 4.44)] if cut else []
         edges = [ux(-1) + 4.2] + [e for hole in holes for e in hole] + [ux(16) - 0.6]
         for x_low, x_high in zip(edges[::2], edges[1::2]):
-            b.box("Metal5", x_low, uy(r) + 4.41, x_high, uy(r + 1) - 0.81)
+            b.box("Metal5", x_low, uy(r) + 4.44, x_high, uy(r + 1) - 0.84)
 
     # array channel, linked to the main channel by one rise per net; a spare
     # track keeps the top plates apart from the bottom-plate tracks
