@@ -1478,7 +1478,8 @@ lay next to the OTA input in (24.4 fF, with no partner on ip). The top-plate
 strips on TopMetal1 also crossed the bottom-plate lines in every gap between
 unit rows.
 
-Metal5 strips on vss now fill the gaps between the unit rows, the OTA inputs
+Metal5 strips on vss now fill the gaps between the unit rows, 0.24 um from
+the unit plates (Mn.e), the OTA inputs
 and the bit tracks lie between static tracks (vss, vcmi, vdda) in the main
 channel, and a spare track separates the top plates from them there and in
 the array channel. Bottom-plate coupling to the own top plate is now 0.5 to

@@ -49,8 +49,8 @@ that `benches/frames.py` writes. EN is an analog pin.
 
 ## Results
 
-The figures below come from run **ci-1224b**: `.ci/run` on a clean clone of
-commit 8fffdd2 with an empty HOME, on 2026-12-24. It ended in SIGNOFF PASS
+The figures below come from run **ci-1225a**: `.ci/run` on a clean clone of
+commit b82fa1a with an empty HOME, on 2026-12-25. It ended in SIGNOFF PASS
 for `core` and SIGNOFF OPEN for `shaper`, with every failing item on the
 pending list. In it the OTA, the CMFB and both capacitor arrays are
 simulated as extracted by Magic (capacitance only, fingers joined per
@@ -77,25 +77,25 @@ error per unit charge.
 The table below gives each row at typ / slow_cold / fast_hot. Rows marked
 (x) are the specification's rows on the extracted core.
 
-| Row | Limit | extracted core, ci-1224b (typ / slow_cold / fast_hot) |
+| Row | Limit | extracted core, ci-1225a (typ / slow_cold / fast_hot) |
 |---|---|---|
-| function_typ: gain error, both modes | 3 % | 0.79 |
-| function: gain spread, both modes | 15 % | 0.79 / 13.43 / 12.12 |
-| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 2.57 / 4.75 / 0.95 |
-| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.97 / 3.27 / 1.02 |
-| inl (x) | 0.5 % of 0.4 pC | 0.067 / 0.037 / 0.104 |
-| inl_low_supply_hot: inl at 1.08 V and 85 C, tt and ff (own row) | 0.5 % of 0.4 pC | 0.220 (tt) / 0.282 (ff) |
-| inl_stretch | 0.1 % of 0.4 pC | 0.067 / 0.037 / 0.104 (missed at fast_hot) |
-| wake: gain 2 us after enable | 1 % | 0.063 / 0.149 / 0.071 |
-| ota_pm: OTA differential margin (x) | 55 deg | 64.76 / 64.41 / 63.17 |
-| ota_cm_pm: CMFB loop margin (x) | 45 deg | 74.78 / 76.01 / 74.81 |
+| function_typ: gain error, both modes | 3 % | 1.00 |
+| function: gain spread, both modes | 15 % | 1.00 / 13.11 / 12.25 |
+| wf_error: WF error over injection time, reference weights (x) | 5 % of peak | 2.65 / 4.77 / 0.93 |
+| wf_error_steep: WF error, steep weights (own row) | 5 % of peak | 1.98 / 3.36 / 1.02 |
+| inl (x) | 0.5 % of 0.4 pC | 0.070 / 0.046 / 0.101 |
+| inl_low_supply_hot: inl at 1.08 V and 85 C, tt and ff (own row) | 0.5 % of 0.4 pC | 0.226 (tt) / 0.316 (ff) |
+| inl_stretch | 0.1 % of 0.4 pC | 0.070 / 0.046 / 0.101 (missed at fast_hot) |
+| wake: gain 2 us after enable | 1 % | 0.045 / 0.220 / 0.068 |
+| ota_pm: OTA differential margin (x) | 55 deg | 64.75 / 64.40 / 63.17 |
+| ota_cm_pm: CMFB loop margin (x) | 45 deg | 74.65 / 75.93 / 74.68 |
 | csa_pm: CSA loop margin | 55 deg | 64.24 / 64.59 / 64.38 |
 | buf_pm: output buffer margin, ideal source | 55 deg | 70.08 / 72.21 / 64.00 |
 | buf_ota_pm: output buffer margin, driven by the OTA in the hold (own row) | 55 deg | 65.35 / 68.84 / 59.78 |
 | buf_ota_pm_low_supply: the same at ff, 1.08 V, 85 C (own row) | 55 deg | 58.61 |
 | bias_start: latest of three cases | 1000 ns | 300 / 498 / 242 |
 | csa_enc20: CSA alone, estimate from .noise (own row) | 1500 e | 1371 / 1277 / 1449 |
-| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.55 to 0.93 |
+| wf_error_mismatch: 5 seeds at typ (x) | 5 % of peak | 0.57 to 0.94 |
 | iactive: mean supply current over a frame | 1400 uA | 1303 |
 | ipd: analog power-down current (fast_hot) | 2 uA | 1.72 |
 | gate_stress: boosted switch pairs, fast_hot (own row) | 1.32 V | 1.43 (pending) |
@@ -106,12 +106,14 @@ The channel is specified from 1.08 V to 1.32 V and from -20 C to 85 C. The
 crossings of supply and temperature against the process corners are run by
 `make crossings` (slow at 1.08 V and 85 C, fast at 1.32 V and -20 C, fast
 at 1.08 V and 85 C), and the two at 1.08 V and 85 C that once failed are
-also own rows of every sign-off run (above). In run cross-1224b (`make crossings` on commit 06f652a, design notes
-section 6) every row holds at all three. inl reads 0.193 %, 0.111 % and
-0.309 %, the gain spread 14.22 %, 13.53 % and 12.06 %, and the output
+also own rows of every sign-off run (above). In run cross-1224b (`make
+crossings` on commit 06f652a, design notes section 6; its array's Metal5
+shields sat 0.21 um from the unit plates, where they now keep 0.24 um, and
+it was not rerun) every row holds at all three. inl reads 0.193 %, 0.111 %
+and 0.309 %, the gain spread 14.22 %, 13.53 % and 12.06 %, and the output
 buffer's margin with the OTA as its source 65.8, 63.5 and 58.7 degrees, in
-that order. With both supplies at 1.08 V and 85 C, run ci-1224b reads inl
-at 0.220 % (tt) and 0.282 % (ff) and that margin at 58.61 degrees (ff). The
+that order. With both supplies at 1.08 V and 85 C, run ci-1225a reads inl
+at 0.226 % (tt) and 0.316 % (ff) and that margin at 58.61 degrees (ff). The
 gain spread at the first two crossings is within a point of its 15 % limit.
 
 The noise budget of the 20 ns mode (design notes, section 5, run
@@ -131,40 +133,43 @@ reference weights and 3.03 % for the steep set, both at slow_cold. Both
 were run with CF of 194 units and the clamp level at 3 VDDA/8, and have not
 been rerun on this circuit.
 
-The CPU minutes of each single-threaded ngspice run of ci-1224b are listed
-below (ngspice's analysis time). The whole run took 126.2 CPU minutes
-against the 75 aimed for, and its longest deck, wf at typ, 7.50 against 6 (seven decks exceed 6),
-so both stand in `signoff/pending` as cpu_time. The two inl runs at 1.08 V
-and 85 C add 10.9 minutes. The same decks took about a third less in run
-ci-1223h on the former circuit. A pair of inl runs side by side after
-ci-1224b, the former circuit against this one at tt, 1.08 V and 85 C, read
-5.25 and 4.87 minutes, so the circuit did not slow the decks, and the rest
-of the difference lies with the machine at the time of the run, which was
-not measured further. The whole `.ci/run` took about 37 minutes with four
-ngspice runs at a time on 8 cores.
+The CPU minutes of each single-threaded ngspice run of ci-1225a are listed
+below (ngspice's analysis time). The whole run, core and faults included,
+took 111.0 CPU minutes against the 75 aimed for, and its longest deck, wf at
+typ, 6.58 against 6 (four decks exceed 6), so both stand in
+`signoff/pending` as cpu_time. The two inl runs at 1.08 V and 85 C add 9.8
+minutes. The same decks took 126.2 CPU minutes in run ci-1224b and 135.0 in
+run ci-1224c on the drawing before, whose Metal5 shields alone differ, so
+the figure moves by a fifth with the machine at the time of the run. The
+whole `.ci/run` took about 36 minutes with four ngspice runs at a time on 8
+cores.
 
 | Bench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| frame | 4.41 | 4.26 | 4.75 |
-| wake | 5.73 | 4.70 | 6.03 |
-| inl | 7.38 | 6.23 | 6.64 |
-| inl at 1.08 V and 85 C | 5.47 | | 5.43 |
-| wf | 7.50 | 7.09 | 7.18 |
-| wf_steep | 5.32 | 5.19 | 5.09 |
-| wfsum (5 samples at typ) | 3.79 to 4.08 | | |
-| supply | 1.43 | | 1.44 |
-| stress | | | 1.29 |
-| bias_start | 0.82 | 0.88 | 0.82 |
-| ota_loop (shaper) | 0.32 | 0.37 | 0.27 |
-| csa_loop, buf_loop, buf_ota_loop, csa_noise | 0.13 or less | | |
+| frame | 3.78 | 3.77 | 3.76 |
+| wake | 5.02 | 4.30 | 5.40 |
+| inl | 6.07 | 5.45 | 5.84 |
+| inl at 1.08 V and 85 C | 4.70 | | 5.13 |
+| wf | 6.58 | 6.27 | 6.29 |
+| wf_steep | 4.80 | 4.53 | 4.71 |
+| wfsum (5 samples at typ) | 3.10 to 3.48 | | |
+| supply | 1.34 | | 1.26 |
+| stress | | | 0.90 |
+| bias_start | 0.55 | 0.67 | 0.68 |
+| ota_loop (shaper) | 0.27 | 0.43 | 0.31 |
+| buf_loop, buf_ota_loop, csa_noise | 0.09 or less | | |
 
 ## Layout
 
 The core (filter OTA, CMFB and both capacitor arrays) is drawn by
 `layout/core.py` and passes the kit's DRC and LVS in `signoff/core.toml`,
 which also judges the OTA's loop margin on the extracted core (core_ota_pm,
-SIGNOFF PASS in run ci-1224b). The arrays share one common-centroid grid of
-8 x 16 units inside a ring of 52 dummies, with the two feedback capacitors
+SIGNOFF PASS in run ci-1225a). The kit's deck, as signoff and the kit's
+`run_drc.py` run it, reports no Mn.e item (0.24 um beside a line wider than
+0.39 um) where Metal5 lay 0.21 um from the unit plates, so that rule was
+measured apart on the drawn cells with a KLayout space check that is not
+part of the project: Mx.e and Mx.f on Metal1 to Metal5 read no error. The
+arrays share one common-centroid grid of 8 x 16 units inside a ring of 52 dummies, with the two feedback capacitors
 mirrored above it. The areas below are signoff's figures of each cell, and
 the outline is that of the three cells placed as in the plot, 10 um apart
 (`make plot`, which writes `doc/core_layout.png` with `layout/plot.py`).
