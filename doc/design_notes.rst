@@ -1478,13 +1478,21 @@ lay next to the OTA input in (24.4 fF, with no partner on ip). The top-plate
 strips on TopMetal1 also crossed the bottom-plate lines in every gap between
 unit rows.
 
-Metal5 strips on vss now fill the gaps between the unit rows, 0.24 um from
-the unit plates (Mn.e), the OTA inputs
+Metal5 strips on vss now fill the gaps between the unit rows, the OTA inputs
 and the bit tracks lie between static tracks (vss, vcmi, vdda) in the main
 channel, and a spare track separates the top plates from them there and in
 the array channel. Bottom-plate coupling to the own top plate is now 0.5 to
 0.9 fF per unit for bits 1 to 5 and 2.1 fF and 0.6 fF for bit 0 of P and N,
 and cm5 no longer couples to in.
+
+The strips keep 0.24 um from the unit plates, which are wider than 0.39 um
+and run beside them over more than 1 um (rule Mn.e). The kit's DRC deck, as
+signoff runs it, does not report Mn.e for this geometry: it passed the
+strips at 0.21 um, where a KLayout space check with projection metrics,
+run apart from the project, finds 237 pairs. That check reads no Mn.e or
+Mn.f error on Metal1 to Metal5 of the three drawn cells of commit b82fa1a,
+whose run ci-1225a moved wf_error at slow_cold from 4.75 % to 4.77 % and
+inl at ff, 1.08 V and 85 C from 0.282 % to 0.316 % against ci-1224b.
 
 9.8 Operating point and solver with the extracted core
 ------------------------------------------------------
